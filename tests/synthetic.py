@@ -1,0 +1,51 @@
+"""Synthetic transistor captures made from an ideal chain, for the measurement tests."""
+
+import numpy as np
+
+from docfin.decode import ideal_word
+from docfin.record import COLUMNS, read_times
+
+PERIOD = 10e-9
+FIRST = 41e-9
+SAMPLES = 64
+FREQUENCY = 20.3125e6
+SUPPLY = 1.8
+FULL_SCALE = 1.0
+
+
+def source(t, amplitude=0.5):
+    return amplitude * np.sin(2 * np.pi * FREQUENCY * t)
+
+
+def write_capture(path, delay=0.0, amplitude=0.5, shifts=None, step=0.25e-9, stop=700e-9):
+    """A capture whose latch outputs hold the ideal word of the input at edge + delay.
+
+    shifts maps a sample to an offset in LSB: that sample gets the word of its input plus
+    the offset, to plant a known code error.
+    """
+    time = np.arange(0, stop + step / 2, step)
+    edges = FIRST + PERIOD * np.arange(SAMPLES)
+    lsb = FULL_SCALE / 81
+    shifts = shifts or {}
+    words = [ideal_word(source(edge + delay, amplitude) / lsb + shifts.get(index, 0))
+             for index, edge in enumerate(edges)]
+    bits = np.array([[(word >> i) & 1 for i in range(15)] for word in words])
+    reads = read_times(FIRST, PERIOD, SAMPLES)
+
+    columns = {"time": time,
+               "v(srcp)": 0.3 + source(time, amplitude) / 2,
+               "v(srcn)": 0.3 - source(time, amplitude) / 2,
+               "v(vrefp)": np.full_like(time, 0.55),
+               "v(vrefn)": np.full_like(time, 0.05),
+               "v(vdd)": np.full_like(time, SUPPLY)}
+    for bit in range(15):
+        level = np.zeros_like(time)
+        for sample in range(SAMPLES):
+            window = np.abs(time - reads[sample, bit]) < 4e-9
+            level[window] = SUPPLY * bits[sample, bit]
+        columns[f"v(c{bit})"] = level
+    with open(path, "w") as stream:
+        stream.write(" ".join(COLUMNS) + "\n")
+        for row in zip(*(columns[name] for name in COLUMNS)):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return edges
