@@ -12,7 +12,6 @@ vsrcp srcp 0 sin(0.3 0.25 20.3125meg 0 0 0)
 vsrcn srcn 0 sin(0.3 -0.25 20.3125meg 0 0 0)
 rsrcp srcp inp 25
 rsrcn srcn inn 25
-
 * REFERENCES AND TRIM CODE 16
 vrefp vrefps 0 0.55
 vrefn vrefns 0 0.05
@@ -29,7 +28,9 @@ rtrim4 trimhi trim4 1k
 vclk clks 0 pulse(0 {vdd} 0.95n 100p 100p {period/2-100p} {period})
 rclk clks clk 50
 
-xdut vdd 0 inp inn vrefp vrefn clk trim0 trim1 trim2 trim3 trim4
+rtrack 0 track 1k
+
+xdut vdd 0 inp inn vrefp vrefn clk track trim0 trim1 trim2 trim3 trim4
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 docfin_core
 
 * OUTPUT LOADS
@@ -53,7 +54,7 @@ cl14 c14 0 10f
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) i(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
+save v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) i(vdd)
 run
 meas tran supply_current avg i(vdd) from=41n to=691n
 meas tran supply_volts avg v(vdd) from=41n to=691n

@@ -8,11 +8,11 @@
 .include foldlast.spice
 .include strongarm.spice
 
-.subckt docfin_core VDD VSS INP INN VREFP VREFN CLK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14
+.subckt docfin_core VDD VSS INP INN VREFP VREFN CLK TRACK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 C13 C14
 
 * BIAS AND CLOCKS
 xbias VDD VSS VBN VBP bias
-xclock VDD VSS CLK PA PAB PB PBB STBA STBB clockgen
+xclock VDD VSS CLK TRACK PA PAB PB PBB STBA STBB clockgen
 
 * TRACK-AND-HOLD AND REFERENCES
 xth VDD VSS INP INN PB PBB VBP THP THN th
@@ -25,30 +25,24 @@ xstage2 VDD VSS S1H0P S1H0N S1H1P S1H1N S1H2P S1H2N S1H3P S1H3N S1H4P S1H4N S1H5
 xstage3 VDD VSS S2H0P S2H0N S2H1P S2H1N S2H2P S2H2N S2H3P S2H3N S2H4P S2H4N S2H5P S2H5N S2H6P S2H6N S2H7P S2H7N S2H8P S2H8N VBN VBP S3F0P S3F0N S3F1P S3F1N S3F2P S3F2N foldlast
 
 * COMPARATORS
-xlo VDD VSS A1P A1N STBA C0 C0B strongarm
-xm0 VDD VSS A4P A4N STBA C1 C1B strongarm
-xhi VDD VSS A7P A7N STBA C2 C2B strongarm
-xt0 VDD VSS S0F0P S0F0N STBA C3 C3B strongarm
-xm0 VDD VSS S0F1P S0F1N STBA C4 C4B strongarm
-xb0 VDD VSS S0F2P S0F2N STBA C5 C5B strongarm
-xt1 VDD VSS S1F0P S1F0N STBB C6 C6B strongarm
-xm1 VDD VSS S1F1P S1F1N STBB C7 C7B strongarm
-xb1 VDD VSS S1F2P S1F2N STBB C8 C8B strongarm
-xt2 VDD VSS S2F0P S2F0N STBA C9 C9B strongarm
-xm2 VDD VSS S2F1P S2F1N STBA C10 C10B strongarm
-xb2 VDD VSS S2F2P S2F2N STBA C11 C11B strongarm
-xt3 VDD VSS S3F0P S3F0N STBB C12 C12B strongarm
-xm3 VDD VSS S3F1P S3F1N STBB C13 C13B strongarm
-xb3 VDD VSS S3F2P S3F2N STBB C14 C14B strongarm
+xcoarselo VDD VSS A1P A1N STBA C0 C0B strongarm
+xcoarsem0 VDD VSS A4P A4N STBA C1 C1B strongarm
+xcoarsehi VDD VSS A7P A7N STBA C2 C2B strongarm
+xstage0t VDD VSS S0F0P S0F0N STBA C3 C3B strongarm
+xstage0m VDD VSS S0F1P S0F1N STBA C4 C4B strongarm
+xstage0b VDD VSS S0F2P S0F2N STBA C5 C5B strongarm
+xstage1t VDD VSS S1F0P S1F0N STBB C6 C6B strongarm
+xstage1m VDD VSS S1F1P S1F1N STBB C7 C7B strongarm
+xstage1b VDD VSS S1F2P S1F2N STBB C8 C8B strongarm
+xstage2t VDD VSS S2F0P S2F0N STBA C9 C9B strongarm
+xstage2m VDD VSS S2F1P S2F1N STBA C10 C10B strongarm
+xstage2b VDD VSS S2F2P S2F2N STBA C11 C11B strongarm
+xstage3t VDD VSS S3F0P S3F0N STBB C12 C12B strongarm
+xstage3m VDD VSS S3F1P S3F1N STBB C13 C13B strongarm
+xstage3b VDD VSS S3F2P S3F2N STBB C14 C14B strongarm
 
 * WIRE ESTIMATES
 * Routing between blocks, from a floorplan of about 400 um by 300 um at 0.2 fF/um.
-cwpa PA VSS 200f   $ clock spine to stages 0 and 2
-cwpab PAB VSS 200f
-cwpb PB VSS 150f   $ clock spine to T/H and stage 1
-cwpbb PBB VSS 150f
-cwstba STBA VSS 120f   $ strobe to nine comparators
-cwstbb STBB VSS 80f   $ strobe to six comparators
 cwthp THP VSS 50f   $ T/H to the preamp row
 cwthn THN VSS 50f
 cwvbn VBN VSS 300f   $ bias line along every stage
