@@ -1,0 +1,44 @@
+Design failures
+===============
+
+Each entry is a failure met while building docfin, with its cause and the fix.
+
+Switched follower pass switch wired as a drain
+----------------------------------------------
+
+The first switched follower held 0 V at its output. The pass pfet was written with the ring node on its drain pin and the gate-side node on its gate pin, so the follower gate never saw the ring. The pin order of the pass device was corrected (drain on the follower gate, gate on TRKB, source on the ring node), and the follower bench then gave a gain of 0.89 and an output 0.69 V below the ring.
+
+Bias line kicked by the switched follower sinks
+-----------------------------------------------
+
+Switching each follower sink in its drain still couples channel charge onto its gate line at every phase edge. With 18 sinks on VBN, the stage 0 preamplifier outputs fell about 20 % in hold and the held values were 35 mV off at the end of track. Stage 0 now feeds its followers from a bias line of its own, a four-unit copy of VBP into a four-unit nfet diode decoupled by 1.25 pF of MIM.
+
+Folder gain halved by the ring
+------------------------------
+
+With 3 kohm ring segments the stage 1 folder gain was 1.62 and its swing 0.38 V p-p, because the ring loaded each folder output to about 9 kohm. The ring segments of the fold stages are 5 kohm and the tails 50 uA, which gives a gain of 3.02 with a 0.73 V p-p swing.
+
+StrongARM decision bent by its latch load
+-----------------------------------------
+
+With the SR latch's NAND gates straight on the StrongARM latch nodes, the load depended on the latch state and a 1 mV input was decided wrongly. Each latch node now drives an inverter, which drives a NOR SR latch.
+
+Inline comments written with an asterisk
+----------------------------------------
+
+ngspice reads ``*`` as a comment only at the start of a line, so a device line ending in ``* reason`` failed to parse. Inline comments use ``$``.
+
+Comparator instance names clashed in the top level
+--------------------------------------------------
+
+The coarse comparator m0 and the middle comparator of stage 0 were both named ``xm0``, and ngspice stopped with "device already exists". The comparators are now named by their role (``xcoarsem0``, ``xstage0m``).
+
+Slow-corner start-up model check
+--------------------------------
+
+A 0.42/20 um pull-up pfet in the bias start-up failed the model's parameter check at ss (negative Pclm). The pull-up is two 0.42/15 um devices in series.
+
+Gain window computed from the realized swing
+--------------------------------------------
+
+A stage whose gain is below its window never reaches full swing, so a window taken from the swing that the same stage reaches moves down with it and hides the fault. The stage_gains bench prints the window at the planned 0.7 V swing beside the window at the measured swing, and its tests cover a stage with too little gain.
