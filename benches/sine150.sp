@@ -1,4 +1,4 @@
-docfin sine150: 20.3125 MHz full-scale sine converted at 150 MS/s
+docfin sine150: 20.3125 MHz full-scale sine, 96 samples (13 input periods) at 150 MS/s
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/docfin_core.spice
 .param vdd=1.8
@@ -50,14 +50,14 @@ cl12 c12 0 10f
 cl13 c13 0 10f
 cl14 c14 0 10f
 
-.tran 50p 480n
+.tran 50p 700n
 
 .control
 set num_threads=1
 save v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) i(vdd)
 run
-meas tran supply_current avg i(vdd) from=28n to=455n
-meas tran supply_volts avg v(vdd) from=28n to=455n
+meas tran supply_current avg i(vdd) from=27.7n to=667n
+meas tran supply_volts avg v(vdd) from=27.7n to=667n
 let power_mw = -supply_current*supply_volts*1000
 print power_mw
 linearize v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)

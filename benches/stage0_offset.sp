@@ -1,4 +1,4 @@
-docfin stage0_offset: stage 0 with its ladders and T/H, DC sweep of the input, mid trim code
+docfin stage0_offset: stage 0 with its ladders and T/H, slow input ramp up and down, mid trim code
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/th.spice
@@ -13,7 +13,9 @@ docfin stage0_offset: stage 0 with its ladders and T/H, DC sweep of the input, m
 vdd vdd 0 {vdd}
 
 * INPUT, 25 OHM PER SIDE
-vsrcp srcp 0 0.3
+* A ramp of 0.062 mV/ns up and back stands in for a DC sweep, which needs gmin stepping at
+* nearly every point of this chain. The lag of the two directions cancels in their mean.
+vsrcp srcp 0 pwl(0 -0.01 20u 0.61 40u -0.01)
 bsrcn srcn 0 v=0.6-v(srcp)
 rsrcp srcp inp 25
 rsrcn srcn inn 25
@@ -52,11 +54,11 @@ xt0 vdd 0 f0p f0n strobe q3 qb3 strongarm
 xm1 vdd 0 f1p f1n strobe q4 qb4 strongarm
 xb0 vdd 0 f2p f2n strobe q5 qb5 strongarm
 
-.dc vsrcp 0 0.6 0.25m
+.tran 20n 40u
 
 .control
 set num_threads=1
-save v(x) v(f0p) v(f0n) v(f1p) v(f1n) v(f2p) v(f2n) v(thp) v(thn) i(vdd)
+save v(x) v(f0p) v(f0n) v(f1p) v(f1n) v(f2p) v(f2n) v(thp) v(thn)
 run
 set wr_vecnames
 set wr_singlescale

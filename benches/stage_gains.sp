@@ -1,4 +1,4 @@
-docfin stage_gains: DC sweep of the whole chain in track mode
+docfin stage_gains: slow input ramp through the whole chain in track mode
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/docfin_core.spice
 .param vdd=1.8
@@ -8,7 +8,8 @@ docfin stage_gains: DC sweep of the whole chain in track mode
 vdd vdd 0 {vdd}
 
 * INPUT, 25 OHM PER SIDE
-vsrcp srcp 0 0.3
+* A ramp of 0.1 mV/ns stands in for a DC sweep, which needs gmin stepping at nearly every point.
+vsrcp srcp 0 pwl(0 0 12u 0.6)
 bsrcn srcn 0 v=0.6-v(srcp)
 rsrcp srcp inp 25
 rsrcn srcn inn 25
@@ -26,8 +27,8 @@ rtrim2 0 trim2 1k
 rtrim3 0 trim3 1k
 rtrim4 trimhi trim4 1k
 
-* CLOCK, RISING EDGES AT 1 NS + N PERIODS
-vclk clks 0 pulse(0 {vdd} 0.95n 100p 100p {period/2-100p} {period})
+* CLOCK HELD LOW, TRACK HIGH
+vclk clks 0 0
 rclk clks clk 50
 
 vtrack tracks 0 {vdd}
@@ -53,7 +54,7 @@ cl12 c12 0 10f
 cl13 c13 0 10f
 cl14 c14 0 10f
 
-.dc vsrcp 0 0.6 0.25m
+.tran 10n 12u
 
 .control
 set num_threads=1

@@ -45,7 +45,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
    * - 7
      - A staircase trim search costs 5 to 20 CPU-minutes a run, and 15 runs would overrun CI.
      - risk of a CI time-out
-     - The trim search uses DC sweeps with the clocks held in track (TRACK pin), then one clocked staircase of 24 cycles, in one ngspice process.
+     - The trim search holds every switch in track (TRACK pin) and finds the transition and the trim step on slow input ramps, then confirms with one clocked staircase of 24 cycles, all in one ngspice process. Ramps replace DC sweeps because the full chain needs gmin stepping at nearly every DC point.
      - midscale_trim, with each bench's time in the signoff report
    * - 8
      - A fixed bias current moves gm R_L by about 1.9 times between slow and fast, wider than the 1.5-times gain window.

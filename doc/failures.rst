@@ -42,3 +42,13 @@ Gain window computed from the realized swing
 --------------------------------------------
 
 A stage whose gain is below its window never reaches full swing, so a window taken from the swing that the same stage reaches moves down with it and hides the fault. The stage_gains bench prints the window at the planned 0.7 V swing beside the window at the measured swing, and its tests cover a stage with too little gain.
+
+DC sweeps of the full chain too slow for CI
+-------------------------------------------
+
+A DC sweep of the whole chain in track mode fell back to gmin stepping at nearly every point, so 2400 points had not finished after 30 minutes. Stage 0 within the chain was enough to cause it, while bias, T/H and ladders alone converged at once. A higher iteration limit helped only in part, and a shunt on every node not at all. The sweeps became slow transient ramps (0.05 to 0.1 mV/ns), which take about a minute. Where a crossing is measured the ramp runs up and back and the two directions are averaged, so the lag of the chain cancels. The trim search also keeps its clock parked a second away during its ramps, because a pulse source sets a breakpoint at every edge even while the bench holds the clock off.
+
+sine150 spectrum not coherent
+-----------------------------
+
+The first 150 MS/s record used 64 samples of the 20.3125 MHz sine, which hold 8.67 input periods, so its SNDR came out at -25 dB. The record now has 96 samples, exactly 13 input periods.

@@ -80,9 +80,44 @@ def test_kick_finds_a_bump_on_the_right_stage(tmp_path, capsys):
     assert found["ring_kick_mv"] == pytest.approx(7.0, rel=0.05)
 
 
+def test_kick_after_the_decision_is_printed_apart(tmp_path, capsys):
+    time = np.arange(0, 80e-9, 20e-12)
+    columns = {"time": time}
+    for name in kick.columns()[1:]:
+        columns[name] = np.full_like(time, 1.4)
+    columns["v(xdut.s2f0n)"] = columns["v(xdut.s2f0n)"] + 30e-3 * (time > 56.7e-9)
+    with open(tmp_path / "capture.txt", "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    kick.main([str(tmp_path), "--edge", "41e-9", "--period", "10e-9"])
+    found = printed(capsys.readouterr().out)
+    assert found["s2_kick_mv"] < 0.01
+    assert found["s2_late_kick_mv"] == pytest.approx(30.0, rel=0.01)
+    assert found["ring_kick_mv"] < 0.01
+
+
+def write_ramp(path, x, folders, lag=0.0):
+    """A ramp up and back whose folder outputs trail the input by lag volts."""
+    up = np.arange(x.size)
+    rows = np.concatenate([up, up[::-1][1:]])
+    direction = np.concatenate([np.ones(x.size), -np.ones(x.size - 1)])
+    columns = {"time": np.arange(rows.size) * 1e-9, "v(x)": x[rows]}
+    for j in range(3):
+        wave = np.array([np.interp(x[r] - lag * d, x, folders[j]) for r, d in zip(rows, direction)])
+        columns[f"v(f{j}p)"] = 1.4 + 0.175 * wave
+        columns[f"v(f{j}n)"] = 1.4 - 0.175 * wave
+    columns["v(thp)"] = 1.2 + columns["v(x)"] / 2
+    columns["v(thn)"] = 1.2 - columns["v(x)"] / 2
+    with open(path, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
 def test_stage0_sweep_finds_eleven_crossings_and_offset(tmp_path, capsys):
     from docfin import stage0_sweep as sweep
-    x = np.linspace(-0.62, 0.62, 4961)
+    x = np.linspace(-0.62, 0.62, 2481)
     offset = 1.7e-3
     folders = np.zeros((3, x.size))
     folders[0] += 1.0
@@ -90,16 +125,7 @@ def test_stage0_sweep_finds_eleven_crossings_and_offset(tmp_path, capsys):
     for k in sweep.PREAMPS:
         shift = offset if k == 4 else -0.5e-3 * k
         folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k) - shift) / 0.03)
-    columns = {"v(x)": x}
-    for j in range(3):
-        columns[f"v(f{j}p)"] = 1.4 + 0.175 * folders[j]
-        columns[f"v(f{j}n)"] = 1.4 - 0.175 * folders[j]
-    columns["v(thp)"] = 1.2 + x / 2
-    columns["v(thn)"] = 1.2 - x / 2
-    with open(tmp_path / "sweep.txt", "w") as stream:
-        stream.write(" ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_ramp(tmp_path / "sweep.txt", x, folders)
     assert sweep.main([str(tmp_path)]) == 0
     found = printed(capsys.readouterr().out)
     assert found["missing_crossings"] == 0
@@ -118,17 +144,35 @@ def test_stage0_sweep_misses_a_reversed_folder(tmp_path, capsys):
     for k in sweep.PREAMPS:
         folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k)) / 0.03)
     folders[1] *= -1
-    columns = {"v(x)": x}
-    for j in range(3):
-        columns[f"v(f{j}p)"] = 1.4 + 0.175 * folders[j]
-        columns[f"v(f{j}n)"] = 1.4 - 0.175 * folders[j]
-    columns["v(thp)"] = 1.2 + x / 2
-    columns["v(thn)"] = 1.2 - x / 2
-    with open(tmp_path / "sweep.txt", "w") as stream:
-        stream.write(" ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_ramp(tmp_path / "sweep.txt", x, folders)
     assert sweep.main([str(tmp_path)]) == 1
     output = capsys.readouterr()
     assert printed(output.out)["missing_crossings"] == 3
     assert "no midscale crossing" in output.err
+
+
+def test_stage0_sweep_cancels_ramp_lag(tmp_path, capsys):
+    from docfin import stage0_sweep as sweep
+    x = np.linspace(-0.62, 0.62, 2481)
+    folders = np.zeros((3, x.size))
+    folders[0] += 1.0
+    folders[2] -= 1.0
+    for k in sweep.PREAMPS:
+        folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k)) / 0.03)
+    write_ramp(tmp_path / "sweep.txt", x, folders, lag=0.8e-3)
+    assert sweep.main([str(tmp_path)]) == 0
+    found = printed(capsys.readouterr().out)
+    assert found["offset_mv"] == pytest.approx(0.0, abs=0.05)
+    assert found["ramp_lag_mv"] == pytest.approx(1.6, abs=0.1)
+
+
+def test_stage0_sweep_refuses_a_one_way_ramp(tmp_path, capsys):
+    from docfin import stage0_sweep as sweep
+    path = tmp_path / "sweep.txt"
+    x = np.linspace(-0.62, 0.62, 1241)
+    folders = np.zeros((3, x.size))
+    write_ramp(path, x, folders)
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:1242]))
+    assert sweep.main([str(tmp_path)]) == 1
+    assert "ramp up and back" in capsys.readouterr().err

@@ -3,7 +3,7 @@ import pytest
 
 from docfin.chain import dc_codes, transition, COMPARATOR_INPUTS
 from docfin.decode import ideal_word
-from docfin.midscale_trim import LSB, TARGET, choose_code, stair_levels
+from docfin.midscale_trim import LSB, MID_CODE, PROBE_CODE, TARGET, choose_code, stair_levels
 
 
 def test_transition_found_between_points_nearest_target():
@@ -21,16 +21,16 @@ def test_transition_found_between_points_nearest_target():
 def test_code_choice_cancels_known_error(error_lsb, code):
     step = 1.6e-3
     before = TARGET + error_lsb * LSB
-    found_step, chosen = choose_code(before, before + 8 * step)
+    found_step, chosen = choose_code(before, before + (PROBE_CODE - MID_CODE) * step)
     assert found_step == pytest.approx(step)
     assert chosen == code
 
 
 def test_code_choice_clamps_and_refuses_a_reversed_trim():
-    assert choose_code(TARGET - 0.2, TARGET - 0.2 + 8 * 1.6e-3)[1] == 31
-    assert choose_code(TARGET + 0.2, TARGET + 0.2 + 8 * 1.6e-3)[1] == 0
+    assert choose_code(TARGET - 0.2, TARGET - 0.2 + 4 * 1.6e-3)[1] == 31
+    assert choose_code(TARGET + 0.2, TARGET + 0.2 + 4 * 1.6e-3)[1] == 0
     with pytest.raises(ValueError):
-        choose_code(TARGET, TARGET - 8 * 1.6e-3)
+        choose_code(TARGET, TARGET - 4 * 1.6e-3)
 
 
 def test_dc_codes_from_comparator_signs():

@@ -1,4 +1,4 @@
-"""Midscale trim search: DC sweeps in track mode, the code that centres the 40 to 41 transition,
+"""Midscale trim search: slow ramps in track mode, the code that centres the 40 to 41 transition,
 and a clocked staircase that confirms it, in one ngspice start."""
 
 import os
@@ -14,7 +14,7 @@ from .session import Session, SpiceError
 LSB = 1.0 / 81
 TARGET = LSB / 2          # the 40 to 41 transition of an ideal mid-tread quantizer
 MID_CODE = 16
-PROBE_CODE = 24
+PROBE_CODE = 20
 PERIOD = 10e-9
 FIRST_EDGE = 1e-9
 WARMUP = 4
@@ -30,31 +30,39 @@ def stair_levels():
     return TARGET + (np.arange(STAIRS) - (STAIRS - 1) / 2) * STAIR_STEP
 
 
-def stair_source(vdd):
-    """PWL points of the positive input: each level is set 2 ns after a sampling edge, inside the track phase."""
+RAMP_LOW, RAMP_HIGH, RAMP_TIME = -0.035, 0.045, 3.2e-6
+
+
+def stair_source():
+    """PWL points of the staircase in volts of x: each level is set 2 ns after a sampling edge, inside the track phase."""
     levels = stair_levels()
     held = np.concatenate([np.full(WARMUP, levels[0]), levels])
-    points = [f"0 {0.3 + held[0] / 2:.6f}"]
+    points = [f"0 {held[0]:.6f}"]
     for index in range(1, len(held)):
         start = FIRST_EDGE + (index - 1) * PERIOD + 2e-9
-        points.append(f"{start:.4e} {0.3 + held[index - 1] / 2:.6f}")
-        points.append(f"{start + 0.2e-9:.4e} {0.3 + held[index] / 2:.6f}")
+        points.append(f"{start:.4e} {held[index - 1]:.6f}")
+        points.append(f"{start + 0.2e-9:.4e} {held[index]:.6f}")
     return " ".join(points), len(held)
 
 
 def deck(header, netlist, vdd):
-    stairs, _ = stair_source(vdd)
+    stairs, _ = stair_source()
     nodes = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vrefp": "vrefp", "vrefn": "vrefn",
              "clk": "clk", "track": "track"}
     nodes |= {f"trim{bit}": f"trim{bit}" for bit in range(5)}
     nodes |= {f"c{bit}": f"c{bit}" for bit in range(15)}
+    # The bench selects between a slow ramp with the clock held (select high) and the clocked staircase.
     lines = ["* docfin midscale trim search", f".include {header}", f".include {netlist}", core_text(),
              f"vdd vdd 0 {vdd}",
-             f"vsrcp srcp 0 dc 0.3 pwl({stairs})",
-             "bsrcn srcn 0 v=0.6-v(srcp)",
+             f"vramp ramp 0 pwl(0 {RAMP_LOW} {RAMP_TIME / 2:.4e} {RAMP_HIGH} {RAMP_TIME:.4e} {RAMP_LOW})",
+             f"vstair stair 0 pwl({stairs})",
+             "vselect select 0 dc 1",
+             "bsrcp srcp 0 v=0.3+0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
+             "bsrcn srcn 0 v=0.3-0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
              "rsrcp srcp inp 25", "rsrcn srcn inn 25",
              "vrefp vrefps 0 0.55", "vrefn vrefns 0 0.05", "rrefp vrefps vrefp 100", "rrefn vrefns vrefn 100",
-             f"vclk clks 0 dc 0 pulse(0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+             # The clock waits a second, so the ramps carry no clock breakpoints; it is moved in before the staircase.
+             f"vclk clks 0 pulse(0 {vdd} 1 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
              "rclk clks clk 50",
              f"vtrack tracks 0 dc {vdd}", "rtrack tracks track 1k"]
     for bit, level in trim_sources(MID_CODE, vdd).items():
@@ -65,31 +73,39 @@ def deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def sweep(session, code, vdd, low, high, step):
+def set_trim(session, code, vdd):
     for bit, level in trim_sources(code, vdd).items():
         session.command(f"alter vtrim{bit} dc = {level}")
-    # the sweep moves INP by x/2, and the B source mirrors it on INN
-    session.command(f"dc vsrcp {0.3 + low / 2} {0.3 + high / 2} {step / 2}")
-    x = 2 * (session.vector("v(srcp)") - 0.3)
-    vectors = {name: session.vector(name) for name in comparator_vectors()}
-    return x, dc_codes(vectors)
+
+
+def ramp_transition(session, code, vdd):
+    """The 40 to 41 transition from a ramp up and back in track mode: (mean, lag between directions)."""
+    set_trim(session, code, vdd)
+    session.command(f"tran 20n {RAMP_TIME:.4e}")
+    x = session.vector("v(srcp)") - session.vector("v(srcn)")
+    codes = dc_codes({name: session.vector(name) for name in comparator_vectors()})
+    top = int(np.argmax(x))
+    found = [transition(x[part], codes[part], 40, TARGET) for part in (slice(0, top + 1), slice(top, len(x)))]
+    if None in found:
+        raise ValueError(f"no 40 to 41 transition in the ramp at trim code {code}")
+    return (found[0] + found[1]) / 2, abs(found[0] - found[1])
 
 
 def staircase(session, code, vdd, folder):
-    """Clocked conversion of a staircase centred on the target; returns (levels, codes)."""
-    for bit, level in trim_sources(code, vdd).items():
-        session.command(f"alter vtrim{bit} dc = {level}")
-    levels = stair_levels()
-    _, count = stair_source(vdd)
+    """Clocked conversion of the staircase centred on the target; returns (levels, codes)."""
+    set_trim(session, code, vdd)
+    _, count = stair_source()
     session.command("alter vtrack dc = 0")
+    session.command("alter vselect dc = 0")
+    session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
     stop = FIRST_EDGE + (count + 3) * PERIOD
-    session.command(f"tran 50p {stop}")
+    session.command(f"tran 50p {stop:.4e}")
     session.command("linearize " + " ".join(COLUMNS[1:]))
     session.command("set wr_vecnames")
     session.command("set wr_singlescale")
     session.command(f"wrdata {os.path.join(folder, 'staircase.txt')} " + " ".join(COLUMNS[1:]))
     record = convert(os.path.join(folder, "staircase.txt"), FIRST_EDGE, PERIOD, count)
-    return levels, record["codes"][WARMUP:]
+    return stair_levels(), record["codes"][WARMUP:]
 
 
 def choose_code(before, probe):
@@ -115,14 +131,9 @@ def main():
         session.command("set num_threads=1")
         session.command(f"source {path}")
 
-        # DC sweeps in track mode at mid code and at a probe code
-        x_mid, codes_mid = sweep(session, MID_CODE, vdd, -0.04, 0.05, 0.25e-3)
-        x_probe, codes_probe = sweep(session, PROBE_CODE, vdd, -0.04, 0.08, 0.25e-3)
-        before = transition(x_mid, codes_mid, 40, TARGET)
-        probe = transition(x_probe, codes_probe, 40, TARGET)
-        if before is None or probe is None:
-            print("error: no 40 to 41 transition in the DC sweep", file=sys.stderr)
-            return 1
+        # ramps in track mode at mid code and at a probe code
+        before, lag = ramp_transition(session, MID_CODE, vdd)
+        probe, _ = ramp_transition(session, PROBE_CODE, vdd)
         step, code = choose_code(before, probe)
 
         # clocked confirmation at the chosen code
@@ -145,8 +156,10 @@ def main():
     print(f"error_before_lsb = {(before - TARGET) / LSB:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"chosen_code = {code}")
-    print(f"dc_error_after_lsb = {(before + (code - MID_CODE) * step - TARGET) / LSB:.4f}")
+    print(f"ramp_lag_mv = {lag * 1e3:.4f}")
+    print(f"track_error_after_lsb = {(before + (code - MID_CODE) * step - TARGET) / LSB:.4f}")
     print(f"clocked_transition_found = {found}")
+    print(f"staircase_step_lsb = {STAIR_STEP / LSB:.3f}")
     print(f"error_after_lsb = {after:.4f}")
     return 0
 

@@ -1,4 +1,4 @@
-"""Stage 0 crossings from a DC sweep: all eleven, their errors, and the offset at midscale."""
+"""Stage 0 crossings from a slow input ramp up and down: all eleven, their errors, and the offset at midscale."""
 
 import argparse
 import os
@@ -47,22 +47,41 @@ def assign(x, folders):
     return result
 
 
+def halves(x):
+    """Index ranges of the rising and the falling part of a ramp up and back."""
+    top = int(np.argmax(x))
+    if top < 2 or top > len(x) - 3:
+        raise ValueError("the input does not ramp up and back")
+    return slice(0, top + 1), slice(top, len(x))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
-    columns = ["v(x)", "v(f0p)", "v(f0n)", "v(f1p)", "v(f1n)", "v(f2p)", "v(f2n)", "v(thp)", "v(thn)"]
+    columns = ["time", "v(x)", "v(f0p)", "v(f0n)", "v(f1p)", "v(f1n)", "v(f2p)", "v(f2n)", "v(thp)", "v(thn)"]
     try:
         data = load_capture(os.path.join(arguments.folder, "sweep.txt"), columns)
-    except CaptureError as error:
+        parts = halves(data["v(x)"])
+    except (CaptureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     x = data["v(x)"]
     if x.min() > ideal_crossing(-1) - SPACING / 2 or x.max() < ideal_crossing(9) + SPACING / 2:
         print(f"error: the sweep covers {x.min():.3f} to {x.max():.3f} V, not every crossing", file=sys.stderr)
         return 1
-    folders = [data[f"v(f{j}p)"] - data[f"v(f{j}n)"] for j in range(3)]
-    found = assign(x, folders)
+
+    # crossings of each direction, in order of rising x
+    found_each = []
+    for part in parts:
+        order = np.argsort(x[part], kind="stable")
+        x_part = x[part][order]
+        folders = [(data[f"v(f{j}p)"] - data[f"v(f{j}n)"])[part][order] for j in range(3)]
+        found_each.append(assign(x_part, folders))
+    found = {k: (None if None in (up[k], down[k]) else (up[k] + down[k]) / 2)
+             for k, up, down in ((k, found_each[0], found_each[1]) for k in PREAMPS)}
+    lags = [abs(found_each[0][k] - found_each[1][k]) for k in PREAMPS if found[k] is not None]
+
     missing = [k for k, position in found.items() if position is None]
     for k, position in found.items():
         name = f"m{-k}" if k < 0 else str(k)
@@ -70,6 +89,8 @@ def main(argv=None):
             print(f"crossing_{name}_mv = {position * 1e3:.3f}")
             print(f"crossing_{name}_error_mv = {(position - ideal_crossing(k)) * 1e3:.3f}")
     print(f"missing_crossings = {len(missing)}")
+    if lags:
+        print(f"ramp_lag_mv = {max(lags) * 1e3:.4f}")
     if found[4] is None:
         print("error: no midscale crossing, so there is no offset to give", file=sys.stderr)
         return 1
