@@ -42,33 +42,10 @@ xstage3m VDD VSS S3F1P S3F1N STBB C13 C13B strongarm
 xstage3b VDD VSS S3F2P S3F2N STBB C14 C14B strongarm
 
 * WIRE ESTIMATES
-* Routing between blocks, from a floorplan of about 400 um by 300 um at 0.2 fF/um.
-cwthp THP VSS 50f   $ T/H to the preamp row
-cwthn THN VSS 50f
+* Routing between blocks, from a floorplan of about 400 um by 300 um at 0.2 fF/um. The T/H outputs
+* and the ladder taps carry their route inside th and refladder.
 cwvbn VBN VSS 300f   $ bias line along every stage
 cwvbp VBP VSS 300f
-cwpm1 PM1 VSS 10f
-cwp0 P0 VSS 10f
-cwp1 P1 VSS 10f
-cwp2 P2 VSS 10f
-cwp3 P3 VSS 10f
-cwp4 P4 VSS 10f
-cwp5 P5 VSS 10f
-cwp6 P6 VSS 10f
-cwp7 P7 VSS 10f
-cwp8 P8 VSS 10f
-cwp9 P9 VSS 10f
-cwnm1 NM1 VSS 10f
-cwn0 N0 VSS 10f
-cwn1 N1 VSS 10f
-cwn2 N2 VSS 10f
-cwn3 N3 VSS 10f
-cwn4 N4 VSS 10f
-cwn5 N5 VSS 10f
-cwn6 N6 VSS 10f
-cwn7 N7 VSS 10f
-cwn8 N8 VSS 10f
-cwn9 N9 VSS 10f
 cws0h0p S0H0P VSS 5f
 cws0h0n S0H0N VSS 5f
 cws0h1p S0H1P VSS 5f

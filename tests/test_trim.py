@@ -49,3 +49,25 @@ def test_staircase_straddles_the_target():
     levels = stair_levels()
     assert levels[0] < TARGET - 0.5 * LSB and levels[-1] > TARGET + 0.5 * LSB
     assert np.all(np.diff(levels) > 0)
+
+
+def test_correction_moves_a_clocked_transition_onto_the_target():
+    from docfin.midscale_trim import correct
+    step = 1.6e-3
+    assert correct(20, TARGET + 0.25 * LSB, step) == 18
+    assert correct(20, TARGET - 0.25 * LSB, step) == 22
+    assert correct(20, TARGET + 0.02 * LSB, step) == 20
+    assert correct(30, TARGET - 0.5 * LSB, step) == 31
+
+
+def test_staircase_error_inside_and_beyond():
+    from docfin.midscale_trim import staircase_error
+    levels = stair_levels()
+    codes = np.where(levels > TARGET + 0.2 * LSB, 41, 40)
+    error, found = staircase_error(levels, codes)
+    assert found is not None
+    assert error == pytest.approx(0.2, abs=0.04)
+    error, found = staircase_error(levels, np.full(levels.size, 40))
+    assert found is None
+    assert error == pytest.approx((levels[-1] - TARGET) / LSB)
+    assert error > 0.5

@@ -1,5 +1,6 @@
-"""Midscale trim search: slow ramps in track mode, the code that centres the 40 to 41 transition,
-and a clocked staircase that confirms it, in one ngspice start."""
+"""Midscale trim search: slow ramps in track mode give the transition and the trim step, a clocked
+staircase corrects the code for what track mode does not see, and a second staircase confirms it,
+all in one ngspice start."""
 
 import os
 import sys
@@ -18,7 +19,7 @@ PROBE_CODE = 20
 PERIOD = 10e-9
 FIRST_EDGE = 1e-9
 WARMUP = 4
-STAIRS = 20
+STAIRS = 30
 STAIR_STEP = 0.06 * LSB
 
 
@@ -113,11 +114,24 @@ def choose_code(before, probe):
     step = (probe - before) / (PROBE_CODE - MID_CODE)
     if step <= 0:
         raise ValueError(f"the trim moves the transition the wrong way ({step * 1e3:.3f} mV a code)")
-    return step, int(np.clip(MID_CODE + round((TARGET - before) / step), 0, 31))
+    return step, correct(MID_CODE, before, step)
+
+
+def correct(code, found, step):
+    """The code that moves a transition found at a given code onto the target."""
+    return int(np.clip(code + round((TARGET - found) / step), 0, 31))
+
+
+def staircase_error(levels, codes):
+    """(|transition - target| in LSB, transition or None); beyond the staircase the error is its half-width."""
+    clocked = transition(levels, codes, 40, TARGET)
+    if clocked is None:
+        return max(abs(levels[0] - TARGET), abs(levels[-1] - TARGET)) / LSB, None
+    return abs(clocked - TARGET) / LSB, clocked
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -125,6 +139,8 @@ def main():
     with open(path, "w") as stream:
         stream.write(deck(header, netlist, vdd))
 
+    # ngspice writes its model warnings (bsim4v5.out) where it runs, so it runs in the run folder
+    os.chdir(folder)
     session = Session(os.path.join(folder, "ngspice.log"))
     try:
         session.command("set ngbehavior=hsa")
@@ -136,29 +152,29 @@ def main():
         probe, _ = ramp_transition(session, PROBE_CODE, vdd)
         step, code = choose_code(before, probe)
 
-        # clocked confirmation at the chosen code
+        # clocked staircase at that code, a correction for what track mode misses, and a confirmation
         levels, codes = staircase(session, code, vdd, folder)
+        first_error, clocked = staircase_error(levels, codes)
+        final = code
+        if clocked is not None:
+            final = correct(code, clocked, step)
+        if final != code:
+            levels, codes = staircase(session, final, vdd, folder)
+        after, clocked = staircase_error(levels, codes) if final != code else (first_error, clocked)
     except (SpiceError, CaptureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
         session.close()
 
-    clocked = transition(levels, codes, 40, TARGET)
-    if clocked is None:
-        # no step inside the staircase: the transition lies beyond its ends
-        after = max(abs(levels[0] - TARGET), abs(levels[-1] - TARGET)) / LSB
-        found = 0
-    else:
-        after = abs(clocked - TARGET) / LSB
-        found = 1
-
     print(f"error_before_lsb = {(before - TARGET) / LSB:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
-    print(f"chosen_code = {code}")
+    print(f"track_code = {code}")
+    print(f"first_staircase_error_lsb = {first_error:.4f}")
+    print(f"chosen_code = {final}")
     print(f"ramp_lag_mv = {lag * 1e3:.4f}")
     print(f"track_error_after_lsb = {(before + (code - MID_CODE) * step - TARGET) / LSB:.4f}")
-    print(f"clocked_transition_found = {found}")
+    print(f"clocked_transition_found = {int(clocked is not None)}")
     print(f"staircase_step_lsb = {STAIR_STEP / LSB:.3f}")
     print(f"error_after_lsb = {after:.4f}")
     return 0
