@@ -2,12 +2,15 @@ CONFIG := signoff/docfin.toml
 CORNER ?= tt
 BENCHES := sine64 sine150 startup stage0_offset midscale_trim overrange stage_gains strobe_kick
 
-.PHONY: sim test pytest signoff $(BENCHES)
+.PHONY: deps sim test pytest signoff plots $(BENCHES)
 
-# sine64 record at tt: codes in build/signoff/docfin/spec/sine64/*/codes.txt
-sim: sine64
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-test: pytest signoff
+# sine64 record at tt: codes in build/signoff/docfin.sim.sine64/spec/sine64/tt/codes.txt
+sim: deps sine64
+
+test: deps pytest signoff
 
 pytest:
 	python3 -m pytest -q tests
@@ -15,5 +18,10 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-$(BENCHES):
+$(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# README plots from the last signoff run (needs matplotlib)
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
+	python3 scripts/plot_results.py build/signoff/docfin "signoff run of commit $$(git rev-parse --short HEAD)"

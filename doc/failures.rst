@@ -52,3 +52,8 @@ sine150 spectrum not coherent
 -----------------------------
 
 The first 150 MS/s record used 64 samples of the 20.3125 MHz sine, which hold 8.67 input periods, so its SNDR came out at -25 dB. The record now has 96 samples, exactly 13 input periods.
+
+Trim code from track mode missed in clocked conversion
+------------------------------------------------------
+
+The first trim search chose its code from the track-mode transition alone. In track mode the trimmed transition landed within 0.04 LSB of its target, but the clocked staircase then found it up to 0.48 LSB away at tt and 0.54 LSB away at fast, because track mode does not see the hold steps and the comparators. The search now runs a clocked staircase at that code, corrects the code by what it finds, and confirms with a second staircase. At tt the after-trim errors fell to 0.12 LSB at most.

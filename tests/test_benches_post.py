@@ -97,6 +97,18 @@ def test_kick_after_the_decision_is_printed_apart(tmp_path, capsys):
     assert found["ring_kick_mv"] < 0.01
 
 
+def stage0_folders(x, shifts=None):
+    """Folder outputs of an ideal stage 0, with each preamp's crossing moved by shifts[k] volts."""
+    from docfin import stage0_sweep as sweep
+    shifts = shifts or {}
+    folders = np.zeros((3, x.size))
+    folders[0] += 1.0
+    folders[2] -= 1.0
+    for k in sweep.PREAMPS:
+        folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k) - shifts.get(k, 0.0)) / 0.03)
+    return folders
+
+
 def write_ramp(path, x, folders, lag=0.0):
     """A ramp up and back whose folder outputs trail the input by lag volts."""
     up = np.arange(x.size)
@@ -118,13 +130,7 @@ def write_ramp(path, x, folders, lag=0.0):
 def test_stage0_sweep_finds_eleven_crossings_and_offset(tmp_path, capsys):
     from docfin import stage0_sweep as sweep
     x = np.linspace(-0.62, 0.62, 2481)
-    offset = 1.7e-3
-    folders = np.zeros((3, x.size))
-    folders[0] += 1.0
-    folders[2] -= 1.0
-    for k in sweep.PREAMPS:
-        shift = offset if k == 4 else -0.5e-3 * k
-        folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k) - shift) / 0.03)
+    folders = stage0_folders(x, {k: (1.7e-3 if k == 4 else -0.5e-3 * k) for k in range(-1, 10)})
     write_ramp(tmp_path / "sweep.txt", x, folders)
     assert sweep.main([str(tmp_path)]) == 0
     found = printed(capsys.readouterr().out)
@@ -138,11 +144,7 @@ def test_stage0_sweep_finds_eleven_crossings_and_offset(tmp_path, capsys):
 def test_stage0_sweep_misses_a_reversed_folder(tmp_path, capsys):
     from docfin import stage0_sweep as sweep
     x = np.linspace(-0.62, 0.62, 2481)
-    folders = np.zeros((3, x.size))
-    folders[0] += 1.0
-    folders[2] -= 1.0
-    for k in sweep.PREAMPS:
-        folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k)) / 0.03)
+    folders = stage0_folders(x)
     folders[1] *= -1
     write_ramp(tmp_path / "sweep.txt", x, folders)
     assert sweep.main([str(tmp_path)]) == 1
@@ -154,11 +156,7 @@ def test_stage0_sweep_misses_a_reversed_folder(tmp_path, capsys):
 def test_stage0_sweep_cancels_ramp_lag(tmp_path, capsys):
     from docfin import stage0_sweep as sweep
     x = np.linspace(-0.62, 0.62, 2481)
-    folders = np.zeros((3, x.size))
-    folders[0] += 1.0
-    folders[2] -= 1.0
-    for k in sweep.PREAMPS:
-        folders[k % 3] += sweep.sign_of(k) * np.tanh((x - sweep.ideal_crossing(k)) / 0.03)
+    folders = stage0_folders(x)
     write_ramp(tmp_path / "sweep.txt", x, folders, lag=0.8e-3)
     assert sweep.main([str(tmp_path)]) == 0
     found = printed(capsys.readouterr().out)

@@ -42,6 +42,10 @@ def residue(bits, stage):
     return TABLES[stage][BUBBLES.get(bits, bits)]
 
 
+# Each stage's crossings sit at the centres of its ranges, and the next stage picks the range, so
+# an offset of up to a third of a range is forgiven (Buck, Folding and Interpolating
+# Analog-to-Digital Converters with a Distributed Quantizer, section 3.3.3). Here that choice is
+# written as the candidate nearest the centre that the stage before predicts.
 def nearest(residue_value, centre):
     """The integer congruent to residue_value mod 6 nearest to centre (ties go up)."""
     return residue_value + 6 * int(np.floor((centre - residue_value) / 6 + 0.5))
