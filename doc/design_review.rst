@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. A second review of the plan followed with four more cases. Each finding below was reworked into the plan or the design, and each names the bench or test that covers it. The figures of those benches are in the README results table, with the run that made them.
+Before any circuit was drawn, the plan was worked through against the specification alone, case by case, for faults that could be shown. A second pass over the plan added four cases (R2.1 to R2.4). Each finding below changed the plan or the design, and each names the bench or test that covers it. The figures of those benches are in the README results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1

@@ -79,7 +79,7 @@ a('')
 
 def crossing_loop(title, names, spacing, label):
     a(f'* {title}')
-    a(f'echo')
+    a('echo')
     a(f'echo "{label}: crossing positions in u, ideal k*{spacing}"')
     a('let worst_position = 0')
     a('let worst_spacing = 0')
