@@ -1,6 +1,6 @@
 clockgen design bench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/clockgen.spice
 .include ../spice/swfollower.spice
 .include ../spice/strongarm.spice

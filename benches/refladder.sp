@@ -1,5 +1,5 @@
 refladder: reference ladders, trim and full-scale match to the T/H
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vrefp=0.55
 .param vrefn=0.05

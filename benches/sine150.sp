@@ -1,5 +1,5 @@
 docfin sine150: 20.3125 MHz full-scale sine, 96 samples (13 input periods) at 150 MS/s
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/docfin_core.spice
 .param vdd=1.8
 .param period=6.6667n

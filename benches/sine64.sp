@@ -1,5 +1,5 @@
 docfin sine64: full-scale 20.3125 MHz sine, 64 samples at 100 MS/s, mid trim code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/docfin_core.spice
 .param vdd=1.8
 .param period=10n

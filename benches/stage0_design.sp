@@ -1,5 +1,5 @@
 stage0 design bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/swfollower.spice
 .include ../spice/stage0.spice
 

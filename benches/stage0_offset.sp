@@ -1,5 +1,5 @@
 docfin stage0_offset: stage 0 with its ladders and T/H, slow input ramp up and down, mid trim code
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/th.spice
 .include ../spice/refladder.spice

@@ -1,5 +1,5 @@
 docfin stage_gains: slow input ramp through the whole chain in track mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/docfin_core.spice
 .param vdd=1.8
 .param period=10n

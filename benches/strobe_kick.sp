@@ -1,5 +1,5 @@
 docfin strobe_kick: comparator inputs through the hold edges, DC input of 37 mV
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/docfin_core.spice
 .param vdd=1.8
 .param period=10n

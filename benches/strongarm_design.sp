@@ -1,6 +1,6 @@
 strongarm design bench
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/strongarm.spice
 
 * SUPPLY

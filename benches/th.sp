@@ -1,5 +1,5 @@
 th: track-and-hold sampling a full-scale sine and DC levels
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vincm=0.3
 .param amp=0.25

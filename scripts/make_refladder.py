@@ -13,7 +13,7 @@ RG = "sky130_fd_pr__res_high_po_1p41 l="
 def nf(w, l, m=1):
     a = 0.29 * w
     p = 2 * (w + 0.29)
-    ms = f" m={m}" if m != 1 else ""
+    ms = f" m={m} mult={m}" if m != 1 else ""
     return f"w={w:g} l={l:g}{ms} as={a:.4g} ad={a:.4g} ps={p:.4g} pd={p:.4g}"
 
 def nfet(name, d, g, s, w, l, m=1, lvt=False):

@@ -3,23 +3,23 @@
 * PAIR A, POSITIVE SIGN
 xap OUTN AP tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ gm/Id near 21 at 25 uA, L=0.15 keeps Vgs low for the tail
 xan OUTP AN tail_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ matches xap
-xat tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
+xat tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
 
 * PAIR B, NEGATIVE SIGN
 xbp OUTP BP tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ same as pair A
 xbn OUTN BN tail_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ same as pair A
-xbt tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
+xbt tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
 
 * PAIR C, POSITIVE SIGN
 xcp OUTN CP tail_c VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ same as pair A
 xcn OUTP CN tail_c VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ same as pair A
-xct tail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
+xct tail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
 
 * LOADS AND BLEED SOURCES
 xrp VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=56.2   $ 27 kohm, the ring sets most of the load
 xrn VDD OUTN VSS sky130_fd_pr__res_high_po_0p69 l=56.2   $ matches xrp
-xbleedp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ six unit copies, 60 of the 75 uA static side current
-xbleedn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches xbleedp
+xbleedp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 mult=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ six unit copies, 60 of the 75 uA static side current
+xbleedn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 mult=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches xbleedp
 .ends
 
 .subckt foldstage VDD VSS I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N VBN VBP TRK TRKB F0P F0N F1P F1N F2P F2N H0P H0N H1P H1N H2P H2N H3P H3N H4P H4N H5P H5N H6P H6N H7P H7N H8P H8N

@@ -73,12 +73,12 @@ xload1p VDD F1P VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
 xload1n VDD F1N VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
 xload2p VDD F2P VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
 xload2n VDD F2N VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
-xbleed0p F0P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies take 130 of the 150 uA static side current, two fingers share each drain
-xbleed0n F0N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed0p
-xbleed1p F1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ seven unit copies take 70 of the 90 uA static side current, two fingers share each drain
-xbleed1n F1N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed1p
-xbleed2p F2P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies take 130 of the 150 uA static side current, two fingers share each drain
-xbleed2n F2N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed2p
+xbleed0p F0P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies take 130 of the 150 uA static side current, two fingers share each drain
+xbleed0n F0N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed0p
+xbleed1p F1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 mult=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ seven unit copies take 70 of the 90 uA static side current, two fingers share each drain
+xbleed1n F1N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 mult=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed1p
+xbleed2p F2P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies take 130 of the 150 uA static side current, two fingers share each drain
+xbleed2n F2N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed2p
 
 * RING
 xring0 F0P R1P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ 3.2 kohm, a segment settles in under 0.1 ns and a folder sees 9.5 kohm to each neighbour
@@ -127,8 +127,8 @@ cwtrkb TRKB VSS 50f   $ estimated line along 18 followers, about 330 um
 * FOLLOWER BIAS LINE
 * The followers get their own sink line, because each switched sink dumps channel charge onto its gate
 * line at every phase edge, and on VBN that charge would modulate every preamplifier and folder tail.
-xfollowsource followbias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ four unit copies, 40 uA
-xfollowdiode followbias followbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ unit density, so each three-unit sink carries 30 uA
+xfollowsource followbias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=4 mult=4 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ four unit copies, 40 uA
+xfollowdiode followbias followbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ unit density, so each three-unit sink carries 30 uA
 xfollowhold followbias VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25   $ about 1.2 pF holds the line through the sink switching charge
 
 * SWITCHED FOLLOWERS

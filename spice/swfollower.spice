@@ -10,7 +10,7 @@ xfollow VDD gate OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 
 * SWITCHED SINK
 * The sink is switched in its drain, not its gate, so the VBN line sees no gate kick every half period.
 xstop OUT TRK sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ 50 mV drop at 30 uA
-xsink sink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ three unit copies, 30 uA
+xsink sink VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ three unit copies, 30 uA
 
 * HOLD CAPACITOR
 xhold OUT VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   $ about 40 fF, swamps the next pair's Miller kick
