@@ -38,7 +38,7 @@ rtrim4 trim4_src trim4 50
 
 * LADDERS
 xref vdd 0 vrefp vrefn trim0 trim1 trim2 trim3 trim4 vbn vbp
-+ pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 refladder
++ pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 looptop looptop loopbottom loopbottom refladder
 
 * PREAMPLIFIER GATE LOADS
 cpm1 pm1 0 20f
