@@ -4,11 +4,9 @@ import sys
 M3W = 4
 UNW = 1.0
 UPW = 4.0
-UL = 2.0
-FRAC = 0.7125
 M3LVT = False
-RH = "sky130_fd_pr__res_high_po_1p41 l=1.2"   # half segment, about 555 ohm
-RG = "sky130_fd_pr__res_high_po_1p41 l="
+# Wide, long half segments keep the contact heads at 59 of the 555 ohm, so each matches to about 0.4 %.
+RH = "sky130_fd_pr__res_high_po_5p73 l=8.5"
 
 def nf(w, l, m=1):
     a = 0.29 * w
