@@ -38,15 +38,15 @@ def sine64(folder, label, out):
 
 
 def crossings(folder, label, out):
-    log = open(os.path.join(folder, "spec", "stage0_offset", "tt_sample_1", "post.log")).read()
+    log = open(os.path.join(folder, "spec", "stage0_crossings", "tt", "post.log")).read()
     values = dict(line.split(" = ") for line in log.strip().split("\n") if " = " in line)
     ks = list(stage0_sweep.PREAMPS)
     errors = [float(values[f"crossing_{'m1' if k < 0 else k}_error_mv"]) for k in ks]
     figure, axis = plt.subplots(figsize=(6.4, 2.6))
-    axis.bar(ks, errors)
-    axis.set_xlabel("preamplifier k")
+    axis.bar(ks, errors, color=["0.6" if k not in stage0_sweep.IN_RANGE else "C0" for k in ks])
+    axis.set_xlabel("preamplifier k (grey: over-range)")
     axis.set_ylabel("crossing error, mV")
-    axis.set_title(f"stage 0 crossings against (k-4) 111.1 mV + 2.06 mV, tt, sample 1 ({label})", fontsize=8)
+    axis.set_title(f"stage 0 crossings against (k-4) 111.1 mV + 2.06 mV, tt, nominal without mismatch ({label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

@@ -1,6 +1,6 @@
-"""Midscale trim search: slow ramps in track mode give the transition and the trim step, a clocked
-staircase corrects the code for what track mode does not see, and a second staircase confirms it,
-all in one ngspice start."""
+"""Midscale trim search: slow ramps in track mode give the transition and the trim step, and short
+clocked staircases around the target correct the code for what track mode does not see and confirm
+it, all in one ngspice start."""
 
 import os
 import sys
@@ -18,36 +18,37 @@ MID_CODE = 16
 PROBE_CODE = 20
 PERIOD = 10e-9
 FIRST_EDGE = 1e-9
-WARMUP = 4
-STAIRS = 30
-STAIR_STEP = 0.06 * LSB
+WARMUP = 3
+FIRST_STAIRS = 12         # the first staircase spans +-0.55 LSB around the target
+CONFIRM_STAIRS = 10       # a confirmation spans +-0.45 LSB
+STAIR_STEP = 0.1 * LSB
+ATTEMPTS = 3              # clocked staircases at most
 
 
 def trim_sources(code, vdd):
     return {bit: (vdd if (code >> bit) & 1 else 0.0) for bit in range(5)}
 
 
-def stair_levels():
-    return TARGET + (np.arange(STAIRS) - (STAIRS - 1) / 2) * STAIR_STEP
+def stair_levels(count):
+    return TARGET + (np.arange(count) - (count - 1) / 2) * STAIR_STEP
 
 
 RAMP_LOW, RAMP_HIGH, RAMP_TIME = -0.035, 0.045, 3.2e-6
 
 
-def stair_source():
-    """PWL points of the staircase in volts of x: each level is set 2 ns after a sampling edge, inside the track phase."""
-    levels = stair_levels()
+def stair_source(count):
+    """PWL points of a staircase in volts of x: each level is set 2 ns after a sampling edge, inside the track phase."""
+    levels = stair_levels(count)
     held = np.concatenate([np.full(WARMUP, levels[0]), levels])
     points = [f"0 {held[0]:.6f}"]
     for index in range(1, len(held)):
         start = FIRST_EDGE + (index - 1) * PERIOD + 2e-9
         points.append(f"{start:.4e} {held[index - 1]:.6f}")
         points.append(f"{start + 0.2e-9:.4e} {held[index]:.6f}")
-    return " ".join(points), len(held)
+    return " ".join(points)
 
 
 def deck(header, netlist, vdd):
-    stairs, _ = stair_source()
     nodes = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vrefp": "vrefp", "vrefn": "vrefn",
              "clk": "clk", "track": "track"}
     nodes |= {f"trim{bit}": f"trim{bit}" for bit in range(5)}
@@ -56,7 +57,8 @@ def deck(header, netlist, vdd):
     lines = ["* docfin midscale trim search", f".include {header}", f".include {netlist}", core_text(),
              f"vdd vdd 0 {vdd}",
              f"vramp ramp 0 pwl(0 {RAMP_LOW} {RAMP_TIME / 2:.4e} {RAMP_HIGH} {RAMP_TIME:.4e} {RAMP_LOW})",
-             f"vstair stair 0 pwl({stairs})",
+             # The staircase is written in before each clocked run, so the ramps carry none of its breakpoints.
+             f"vstair stair 0 pwl(0 {TARGET:.6f} 1 {TARGET:.6f})",
              "vselect select 0 dc 1",
              "bsrcp srcp 0 v=0.3+0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
              "bsrcn srcn 0 v=0.3-0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
@@ -92,21 +94,24 @@ def ramp_transition(session, code, vdd):
     return (found[0] + found[1]) / 2, abs(found[0] - found[1])
 
 
-def staircase(session, code, vdd, folder):
-    """Clocked conversion of the staircase centred on the target; returns (levels, codes)."""
+def staircase(session, code, vdd, folder, stairs):
+    """Clocked conversion of a staircase centred on the target; returns (levels, codes)."""
     set_trim(session, code, vdd)
-    _, count = stair_source()
+    count = WARMUP + stairs
+    session.command(f"alter @vstair[pwl] = [ {stair_source(stairs)} ]")
     session.command("alter vtrack dc = 0")
     session.command("alter vselect dc = 0")
     session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
     stop = FIRST_EDGE + (count + 3) * PERIOD
-    session.command(f"tran 50p {stop:.4e}")
+    # A 100 ps step limit gave the same codes as 50 ps on a staircase at tt in two thirds of the time;
+    # the clock edges set their own breakpoints.
+    session.command(f"tran 100p {stop:.4e}")
     session.command("linearize " + " ".join(COLUMNS[1:]))
     session.command("set wr_vecnames")
     session.command("set wr_singlescale")
     session.command(f"wrdata {os.path.join(folder, 'staircase.txt')} " + " ".join(COLUMNS[1:]))
     record = convert(os.path.join(folder, "staircase.txt"), FIRST_EDGE, PERIOD, count)
-    return stair_levels(), record["codes"][WARMUP:]
+    return stair_levels(stairs), record["codes"][WARMUP:]
 
 
 def choose_code(before, probe):
@@ -128,6 +133,41 @@ def staircase_error(levels, codes):
     if clocked is None:
         return max(abs(levels[0] - TARGET), abs(levels[-1] - TARGET)) / LSB, None
     return abs(clocked - TARGET) / LSB, clocked
+
+
+def beyond(levels, codes):
+    """Where a transition missing from a staircase must lie: one step past the end whose codes say so."""
+    codes = np.asarray(codes)
+    if np.all(codes > 40):
+        return levels[0] - STAIR_STEP
+    if np.all(codes <= 40):
+        return levels[-1] + STAIR_STEP
+    raise ValueError("the staircase codes cross 40 without a 40 to 41 transition")
+
+
+def clocked_search(measure, code, step):
+    """Staircases until the correction asks for no new code, at most ATTEMPTS.
+
+    measure(code, stairs) gives (levels, codes). Returns the measured code with the least error,
+    that error in LSB, whether its staircase held the transition, and every (code, error) tried.
+    A staircase resolves 0.1 LSB and a code moves about 0.13 LSB, so the correction can swing
+    between two neighbours; the search stops at a code it has already measured.
+    """
+    tried = []
+    results = {}
+    stairs = FIRST_STAIRS
+    while True:
+        levels, codes = measure(code, stairs)
+        error, clocked = staircase_error(levels, codes)
+        tried.append((code, error))
+        results[code] = (error, clocked is not None)
+        corrected = correct(code, clocked if clocked is not None else beyond(levels, codes), step)
+        if corrected in results or len(tried) == ATTEMPTS:
+            break
+        code = corrected
+        stairs = CONFIRM_STAIRS
+    best = min(results, key=lambda trial: (not results[trial][1], results[trial][0]))
+    return best, results[best][0], results[best][1], tried
 
 
 def main():
@@ -152,29 +192,28 @@ def main():
         probe, _ = ramp_transition(session, PROBE_CODE, vdd)
         step, code = choose_code(before, probe)
 
-        # clocked staircase at that code, a correction for what track mode misses, and a confirmation
-        levels, codes = staircase(session, code, vdd, folder)
-        first_error, clocked = staircase_error(levels, codes)
-        final = code
-        if clocked is not None:
-            final = correct(code, clocked, step)
-        if final != code:
-            levels, codes = staircase(session, final, vdd, folder)
-        after, clocked = staircase_error(levels, codes) if final != code else (first_error, clocked)
+        # clocked staircases: a correction for what track mode misses, then a confirmation
+        final, after, found, tried = clocked_search(
+            lambda trial, stairs: staircase(session, trial, vdd, folder, stairs), code, step)
     except (SpiceError, CaptureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
         session.close()
+    if not found:
+        # a transition outside every staircase has no measured error, only a bound
+        print(f"error: no staircase held the 40 to 41 transition; codes and errors tried {tried}", file=sys.stderr)
+        return 1
 
     print(f"error_before_lsb = {(before - TARGET) / LSB:.4f}")
     print(f"trim_step_mv = {step * 1e3:.4f}")
     print(f"track_code = {code}")
-    print(f"first_staircase_error_lsb = {first_error:.4f}")
+    print(f"first_staircase_error_lsb = {tried[0][1]:.4f}")
+    print(f"staircases = {len(tried)}")
     print(f"chosen_code = {final}")
     print(f"ramp_lag_mv = {lag * 1e3:.4f}")
     print(f"track_error_after_lsb = {(before + (code - MID_CODE) * step - TARGET) / LSB:.4f}")
-    print(f"clocked_transition_found = {int(clocked is not None)}")
+    print(f"clocked_transition_found = {int(found)}")
     print(f"staircase_step_lsb = {STAIR_STEP / LSB:.3f}")
     print(f"error_after_lsb = {after:.4f}")
     return 0

@@ -11,6 +11,7 @@ from .measure import CaptureError, load_capture
 SPACING = 1.0 / 9          # volts of x between preamp crossings
 SHIFT = 1.0 / 81 / 6       # the ladders carry a sixth of an LSB
 PREAMPS = range(-1, 10)
+IN_RANGE = range(0, 9)     # the over-range preamps -1 and 9 sit beyond full scale
 
 
 def ideal_crossing(k):
@@ -97,6 +98,11 @@ def main(argv=None):
     print(f"offset_mv = {(found[4] - ideal_crossing(4)) * 1e3:.4f}")
     errors = [abs(p - ideal_crossing(k)) for k, p in found.items() if p is not None]
     print(f"worst_crossing_error_mv = {max(errors) * 1e3:.3f}")
+    inside = [abs(found[k] - ideal_crossing(k)) for k in IN_RANGE if found[k] is not None]
+    if len(inside) < len(IN_RANGE):
+        print("error: an in-range crossing is missing", file=sys.stderr)
+        return 1
+    print(f"worst_inrange_error_mv = {max(inside) * 1e3:.3f}")
 
     # held T/H output at the ends of the range
     for label, target in (("top", 0.5), ("bottom", -0.5)):
