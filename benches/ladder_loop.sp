@@ -1,4 +1,4 @@
-docfin ladder_loop: loop gain of the dummy ladder's top and bottom current loops, Tian's double injection
+docfin ladder_loop: loop gain of the dummy ladder's top and bottom current loops by Middlebrook's double injection
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/bias.spice
 .include ../spice/th.spice
