@@ -2,7 +2,7 @@ CONFIG := signoff/docfin.toml
 CORNER ?= tt
 BENCHES := sine64 sine150 startup stage0_offset midscale_trim overrange stage_gains strobe_kick
 
-.PHONY: deps sim test pytest signoff plots $(BENCHES)
+.PHONY: deps sim test pytest signoff plots layout $(BENCHES)
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -25,3 +25,7 @@ $(BENCHES): deps
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	python3 scripts/plot_results.py build/signoff/docfin "signoff run of commit $$(git rev-parse --short HEAD)"
+
+# refladder layout: build/layout/refladder.gds and .mag
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/refladder.tcl

@@ -53,10 +53,6 @@ def main(out):
         L.append(f"* {side} LADDER CURRENT")
         L.append(pfet(f"xl{low}source", f"{side}9", "LOOPTOPB", "VDD", "VDD", 16, 0.5, 4) + " $ twice the dummy current, 50 uA")
         L.append(nfet(f"xl{low}sink", f"{side}M1", "LOOPBOTTOMB", "VSS", M3W, 1, 4, lvt=M3LVT) + " $ twice the dummy current, 50 uA")
-        L.append("")
-        L.append(f"* {side} TAP WIRING")
-        for t in ["M1"] + [str(j) for j in range(10)]:
-            L.append(f"cw{low}{t.lower()} {side}{t} VSS 20f $ tap route to its preamplifier")
 
     L.append("")
     L.append("* DUMMY LADDER")

@@ -17,6 +17,31 @@ xclock VDD VSS CLK TRACK PA PAB PB PBB STBA STBB clockgen
 * TRACK-AND-HOLD AND REFERENCES
 xth VDD VSS INP INN PB PBB VBP THP THN th
 xladder VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 LOOPTOP LOOPTOP LOOPBOTTOM LOOPBOTTOM refladder
+* Ladder tap routes to stage 0. They sit here rather than in refladder, whose drawn layout LVS
+* compares without ideal elements. The benches that place refladder alone (stage0_offset, ladder_loop,
+* mismatch_ladder, refladder) are DC, AC or slow ramps, where these loads make no difference.
+cwpm1 PM1 VSS 20f $ tap route to its preamplifier
+cwp0 P0 VSS 20f $ tap route to its preamplifier
+cwp1 P1 VSS 20f $ tap route to its preamplifier
+cwp2 P2 VSS 20f $ tap route to its preamplifier
+cwp3 P3 VSS 20f $ tap route to its preamplifier
+cwp4 P4 VSS 20f $ tap route to its preamplifier
+cwp5 P5 VSS 20f $ tap route to its preamplifier
+cwp6 P6 VSS 20f $ tap route to its preamplifier
+cwp7 P7 VSS 20f $ tap route to its preamplifier
+cwp8 P8 VSS 20f $ tap route to its preamplifier
+cwp9 P9 VSS 20f $ tap route to its preamplifier
+cwnm1 NM1 VSS 20f $ tap route to its preamplifier
+cwn0 N0 VSS 20f $ tap route to its preamplifier
+cwn1 N1 VSS 20f $ tap route to its preamplifier
+cwn2 N2 VSS 20f $ tap route to its preamplifier
+cwn3 N3 VSS 20f $ tap route to its preamplifier
+cwn4 N4 VSS 20f $ tap route to its preamplifier
+cwn5 N5 VSS 20f $ tap route to its preamplifier
+cwn6 N6 VSS 20f $ tap route to its preamplifier
+cwn7 N7 VSS 20f $ tap route to its preamplifier
+cwn8 N8 VSS 20f $ tap route to its preamplifier
+cwn9 N9 VSS 20f $ tap route to its preamplifier
 
 * FOLDING STAGES
 xstage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP PA PAB S0F0P S0F0N S0F1P S0F1N S0F2P S0F2N A1P A1N A4P A4N A7P A7N S0H0P S0H0N S0H1P S0H1N S0H2P S0H2N S0H3P S0H3N S0H4P S0H4N S0H5P S0H5N S0H6P S0H6N S0H7P S0H7N S0H8P S0H8N stage0

@@ -1,0 +1,392 @@
+namespace eval lay {
+    variable pins {}        ;# {row net x y layer} for every riser
+    variable defs           ;# device cell names by parameter key
+    array set defs {}
+    variable tracks         ;# net -> list of {y x1 x2}
+    array set tracks {}
+    variable channels       ;# net -> number of channels it appears in
+    array set channels {}
+    variable netlist        ;# device name -> {nodes model params}
+    array set netlist {}
+    variable ports {}
+}
+
+# Coordinates are in um. Magic's internal unit is 5 nm.
+proc lay::u {x} { return [expr {int(round($x / 0.005))}] }
+
+# The global paint command fails without a message in batch mode, so magic::paint is called.
+proc lay::paint {layer x1 y1 x2 y2} {
+    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] \
+        [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    magic::paint $layer
+}
+
+# Centres go on the 10 nm grid, so that the cuts of a minimum via land on the 5 nm grid.
+proc lay::square {layer x y half} {
+    set x [expr {round($x / 0.01) * 0.01}]
+    set y [expr {round($y / 0.01) * 0.01}]
+    paint $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# VIAS
+proc lay::via1 {x y} {
+    square metal1 $x $y 0.16
+    square metal2 $x $y 0.16
+    square via1 $x $y 0.13
+}
+
+proc lay::via2 {x y} {
+    square metal2 $x $y 0.2
+    square metal3 $x $y 0.2
+    square via2 $x $y 0.14
+}
+
+proc lay::via3 {x y} {
+    square metal3 $x $y 0.2
+    square metal4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
+# NETLIST
+# Reads one .subckt into lay::netlist, so the drawing takes its nets from the schematic that LVS compares.
+proc lay::read_spice {path cell} {
+    variable netlist
+    variable ports
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [string trim [lindex [split $line "\$"] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set inside 0
+    foreach line $lines {
+        set words [split [regsub -all {\s+} $line " "] " "]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside} continue
+        if {$head eq ".ends"} break
+        set nodes {}
+        set params [dict create m 1]
+        set model ""
+        foreach word [lrange $words 1 end] {
+            if {[string first "=" $word] > 0} {
+                lassign [split $word "="] key value
+                dict set params [string tolower $key] $value
+            } elseif {$model eq "" && [string match "sky130_*" $word]} {
+                set model $word
+            } elseif {$model eq ""} {
+                lappend nodes $word
+            }
+        }
+        set netlist([lindex $words 0]) [list $nodes $model $params]
+    }
+    if {[llength $ports] == 0} { error "no .subckt $cell in $path" }
+}
+
+proc lay::device {name} {
+    variable netlist
+    if {![info exists netlist($name)]} { error "device $name is not in the netlist" }
+    return $netlist($name)
+}
+
+# DEVICE CELLS
+# One generated cell per size, placed again with getcell for every unit.
+proc lay::cell {generator args} {
+    variable defs
+    set key "$generator $args"
+    if {![info exists defs($key)]} {
+        box values 0 0 0 0
+        set use "gen[array size defs]"
+        magic::gencell sky130::$generator $use {*}$args
+        set defs($key) [instance list celldef $use]
+        select cell $use
+        delete
+        select clear
+    }
+    return $defs($key)
+}
+
+proc lay::place {def x y} {
+    box values 0 0 0 0
+    getcell $def child 0 0 parent [u $x] [u $y]
+}
+
+proc lay::pin {row net x y layer} {
+    variable pins
+    lappend pins [list $row $net $x $y $layer]
+}
+
+# TRANSISTOR GROUP
+# Units of one device side by side at a fixed pitch, every unit with its own guard ring. Adjacent
+# units share the metal between them, so the bars alternate source and drain. Source bars and
+# the gate rise to straps above the units, body and drain bars to straps below.
+# Returns the right edge of the group.
+proc lay::fetgroup {row name x0 yc} {
+    lassign [device $name] nodes model params
+    lassign $nodes drain gate source body
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set count [dict get $params m]
+    if {[string match "*pfet*" $model]} {
+        set type pfet
+        set padtop 0.205
+        set ringbottom 0.945
+    } else {
+        set type nfet
+        set padtop 0.16
+        set ringbottom 0.9
+    }
+    set def [cell sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 1 viagb 100]
+    set pitch [expr {$l + 2.8}]
+    set hw [expr {$w / 2.0}]
+    set ys [expr {$yc + $hw + 1.5}]
+    set yg [expr {$yc + $hw + 2.3}]
+    set yb [expr {$yc - $hw - 1.5}]
+    set yd [expr {$yc - $hw - 2.3}]
+    set left [expr {$x0 + 4.4}]
+    set right [expr {$left + $count * $pitch}]
+
+    # units
+    for {set j 0} {$j < $count} {incr j} {
+        set cx [expr {$left + ($j + 0.5) * $pitch}]
+        place $def $cx $yc
+
+        # gate up
+        paint metal1 [expr {$cx - 0.145}] [expr {$yc + $hw + $padtop}] [expr {$cx + 0.145}] $yg
+        via1 $cx $yg
+
+        # The unused bottom gate contact is under the metal1 minimum area, so it is lengthened.
+        paint metal1 [expr {$cx - 0.145}] [expr {$yc - $hw - $padtop}] [expr {$cx + 0.145}] [expr {$yc - $hw - $padtop - 0.35}]
+
+        # body down
+        paint metal1 [expr {$cx - 0.16}] [expr {$yc - $hw - $ringbottom}] [expr {$cx + 0.16}] $yb
+        via1 $cx $yb
+    }
+
+    # source and drain bars
+    for {set j 0} {$j <= $count} {incr j} {
+        set xg [expr {$left + $j * $pitch}]
+        set x1 [expr {$j == 0 ? $xg : $xg - $pitch / 2.0 + $l / 2.0 + 0.03}]
+        set x2 [expr {$j == $count ? $xg : $xg + $pitch / 2.0 - $l / 2.0 - 0.03}]
+        paint metal1 $x1 [expr {$yc - $hw}] $x2 [expr {$yc + $hw}]
+        if {$j % 2 == 0} {
+            paint metal1 [expr {$xg - 0.16}] $yc [expr {$xg + 0.16}] $ys
+            via1 $xg $ys
+        } else {
+            paint metal1 [expr {$xg - 0.16}] $yd [expr {$xg + 0.16}] $yc
+            via1 $xg $yd
+        }
+    }
+
+    # straps, each carried to its own riser in the margin on the left
+    set last [expr {$right - ($count % 2 == 0 ? 0 : $pitch)}]
+    set lastd [expr {$right - ($count % 2 == 1 ? 0 : $pitch)}]
+    set xr [dict create g [expr {$x0 + 3.4}] s [expr {$x0 + 2.4}] b [expr {$x0 + 1.4}] d [expr {$x0 + 0.4}]]
+    paint metal2 [dict get $xr g] [expr {$yg - 0.2}] [expr {$right - $pitch / 2.0 + 0.16}] [expr {$yg + 0.2}]
+    paint metal2 [dict get $xr s] [expr {$ys - 0.2}] [expr {$last + 0.16}] [expr {$ys + 0.2}]
+    paint metal2 [dict get $xr b] [expr {$yb - 0.2}] [expr {$right - $pitch / 2.0 + 0.16}] [expr {$yb + 0.2}]
+    paint metal2 [dict get $xr d] [expr {$yd - 0.2}] [expr {$lastd + 0.16}] [expr {$yd + 0.2}]
+    pin $row $gate [dict get $xr g] $yg metal2
+    pin $row $source [dict get $xr s] $ys metal2
+    pin $row $body [dict get $xr b] $yb metal2
+    pin $row $drain [dict get $xr d] $yd metal2
+
+    # one well for the group
+    if {$type eq "pfet"} {
+        paint nwell $left [expr {$yc - $hw - 1.1}] $right [expr {$yc + $hw + 1.1}]
+    }
+    return [expr {$right + 0.3}]
+}
+
+
+# RESISTOR ROW
+# A row of vertical res_high_po segments joined head to head into one string, with a shorted dummy
+# segment at each end tied to the guard ring. Returns the right edge.
+proc lay::resrow {row names x0 yc dummynet} {
+    set count [expr {[llength $names] + 2}]
+    lassign [device [lindex $names 0]] nodes model params
+    set l [dict get $params l]
+    set def [cell $model w 5.73 l $l nx $count viagl 100 viagr 100]
+    set pitch 6.21
+    set half [expr {$count * $pitch / 2.0 + 0.325}]
+    set xc [expr {$x0 + $half}]
+    place $def $xc $yc
+    set hl [expr {$l / 2.0}]
+    set headlow [expr {$hl - 0.025}]
+    set headhigh [expr {$hl + 2.02}]
+    set yhead [expr {($headlow + $headhigh) / 2.0}]
+
+    # column centres
+    set xs {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend xs [expr {$xc + ($i - ($count - 1) / 2.0) * $pitch}]
+    }
+
+    # dummies, shorted and tied to the ring
+    foreach i [list 0 [expr {$count - 1}]] side {-1 1} {
+        set x [lindex $xs $i]
+        paint metal1 [expr {$x - 0.5}] [expr {$yc - $yhead}] [expr {$x + 0.5}] [expr {$yc + $yhead}]
+        set xring [expr {$xc + $side * $half}]
+        foreach sy {1 -1} {
+            paint metal1 $x [expr {$yc + $sy * ($headlow + 0.3)}] $xring [expr {$yc + $sy * ($headhigh - 0.3)}]
+        }
+        pin $row $dummynet $x [expr {$yc + $yhead}] metal1
+    }
+
+    # string, the shared node of two neighbours decides which heads are joined
+    set ends {}
+    for {set i 0} {$i < [llength $names]} {incr i} {
+        lassign [device [lindex $names $i]] nodes
+        lappend ends [lrange $nodes 0 1]
+    }
+    set side 1
+    for {set i 0} {$i < [llength $names] - 1} {incr i} {
+        set a [lindex $ends $i]
+        set b [lindex $ends [expr {$i + 1}]]
+        set shared ""
+        foreach n $a { if {[lsearch -exact $b $n] >= 0} { set shared $n } }
+        if {$shared eq ""} { error "[lindex $names $i] and its neighbour share no node" }
+        if {$i == 0} {
+            set outer [lindex $a [expr {1 - [lsearch -exact $a $shared]}]]
+            pin $row $outer [lindex $xs 1] [expr {$yc + $yhead}] metal1
+            set side -1
+        }
+        set x1 [lindex $xs [expr {$i + 1}]]
+        set x2 [lindex $xs [expr {$i + 2}]]
+        set y [expr {$yc + $side * $yhead}]
+        paint metal1 $x1 [expr {$y - 0.8}] $x2 [expr {$y + 0.8}]
+        if {![string match "*segment*" $shared] && ![string match "dummy\[0-9\]*" $shared]} {
+            pin $row $shared [expr {($x1 + $x2) / 2.0}] $y metal1
+        }
+        set last $b
+        set lastshared $shared
+        set side [expr {-$side}]
+    }
+    set outer [lindex $last [expr {1 - [lsearch -exact $last $lastshared]}]]
+    if {$side != 1} { error "the string of $row does not end on a top head" }
+    pin $row $outer [lindex $xs end-1] [expr {$yc + $yhead}] metal1
+    return [expr {$xc + $half}]
+}
+
+
+# MIM CAPACITOR
+# The top plate leaves on metal4 to the left of the metal3 bottom plate. Returns the right edge.
+proc lay::mim {row name x0 yc} {
+    lassign [device $name] nodes model params
+    lassign $nodes top bottom
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set def [cell $model w $w l $l]
+    set xc [expr {$x0 + 3.0 + $w / 2.0 + 1.5}]
+    place $def $xc $yc
+    set hx [expr {$w / 2.0 + 0.93}]
+    set hy [expr {$l / 2.0 + 0.2}]
+    set xpad [expr {$xc - $hx - 1.5}]
+    paint metal4 $xpad [expr {$yc - 0.3}] [expr {$xc - $w / 2.0}] [expr {$yc + 0.3}]
+    via3 $xpad $yc
+    pin $row $top $xpad $yc metal3
+    pin $row $bottom $xc [expr {$yc + $hy}] metal3
+    return [expr {$xc + $hx + 0.5}]
+}
+
+# Half the height of a row entry (res, fet or mim), from its centre line.
+proc lay::height {kind name} {
+    lassign [device $name] nodes model params
+    switch $kind {
+        res { return 7.3 }
+        fet { return [expr {[dict get $params w] / 2.0 + 2.6}] }
+        mim { return [expr {[dict get $params l] / 2.0 + 0.5}] }
+    }
+    error "unknown row entry $kind"
+}
+
+# RISERS AND CHANNEL
+# Every pin of a row rises on metal3 to its net's metal2 track in the channel above the row.
+# Returns the bottom of the next row.
+proc lay::channel {row ytop} {
+    variable pins
+    variable tracks
+    variable channels
+    set nets {}
+    foreach p $pins {
+        lassign $p r net
+        if {$r eq $row && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set nets [lsort -dictionary $nets]
+    set ybase [expr {$ytop + 1.2}]
+    foreach net $nets {
+        set y [expr {$ybase + [lsearch -exact $nets $net] * 0.9}]
+        set xmin 1e9
+        set xmax -1e9
+        foreach p $pins {
+            lassign $p r n x yp layer
+            if {$r ne $row || $n ne $net} continue
+            # Magic does not stack via2 on via1, so the metal1 pins step up before via2.
+            set ypin $yp
+            if {$layer eq "metal1"} { set yp [expr {$yp + 0.6}] }
+            if {$layer ne "metal3"} { via2 $x $yp }
+            paint metal3 [expr {$x - 0.2}] $yp [expr {$x + 0.2}] $y
+            via2 $x $y
+            if {$layer eq "metal1"} {
+                paint metal2 [expr {$x - 0.2}] $ypin [expr {$x + 0.2}] $yp
+                via1 $x $ypin
+            }
+            set xmin [expr {min($xmin, $x)}]
+            set xmax [expr {max($xmax, $x)}]
+        }
+        lappend tracks($net) [list $y $xmin $xmax]
+        incr channels($net) 0
+        incr channels($net)
+    }
+    return [expr {$ybase + [llength $nets] * 0.9 + 1.0}]
+}
+
+# TRUNKS
+# Nets in more than one channel, and ports and probed nets, get a metal3 trunk left of x0 that
+# joins their tracks. The label sits on the trunk.
+proc lay::trunks {x0 labelled} {
+    variable tracks
+    variable channels
+    variable ports
+    set index 0
+    foreach net [lsort -dictionary [array names tracks]] {
+        set isport [expr {[lsearch -exact $ports $net] >= 0}]
+        set isprobe [expr {[lsearch -exact $labelled $net] >= 0}]
+        if {$channels($net) < 2 && !$isport && !$isprobe} {
+            foreach t $tracks($net) {
+                lassign $t y x1 x2
+                paint metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+            }
+            continue
+        }
+        set xt [expr {$x0 - $index * 1.3}]
+        incr index
+        set ylow 1e9
+        set yhigh -1e9
+        foreach t $tracks($net) {
+            lassign $t y x1 x2
+            paint metal2 [expr {$xt - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+            via2 $xt $y
+            set ylow [expr {min($ylow, $y)}]
+            set yhigh [expr {max($yhigh, $y)}]
+        }
+        paint metal3 [expr {$xt - 0.3}] [expr {$ylow - 0.2}] [expr {$xt + 0.3}] [expr {$yhigh + 0.2}]
+        box values [u [expr {$xt - 0.3}]] [u [expr {$yhigh - 0.2}]] [u [expr {$xt + 0.3}]] [u [expr {$yhigh + 0.2}]]
+        label $net c metal3
+        if {$isport} {
+            port make [expr {[lsearch -exact $ports $net] + 1}]
+        }
+    }
+    return $index
+}

@@ -1,0 +1,89 @@
+set root [pwd]
+source [file join $root layout lib.tcl]
+
+# FLOORPLAN
+# Bottom to top: the N, P and dummy ladders, then the followers and loop capacitors, the current
+# sources, the sinks and switches, and the trim. Rows list device names of spice/refladder.spice.
+set rows {
+    {res {xrnunder xrn0 xrn1 xrn2 xrn3 xrn4 xrn5 xrn6 xrn7 xrn8 xrn9 xrn10 xrn11 xrn12 xrn13 xrn14 xrn15 xrn16 xrn17 xrnover}}
+    {res {xrpunder xrp0 xrp1 xrp2 xrp3 xrp4 xrp5 xrp6 xrp7 xrp8 xrp9 xrp10 xrp11 xrp12 xrp13 xrp14 xrp15 xrp16 xrp17 xrpover}}
+    {res {xrd0 xrd1 xrd2 xrd3 xrd4 xrd5 xrd6 xrd7 xrd8 xrd9 xrd10 xrd11 xrd12 xrd13 xrd14 xrd15 xrd16 xrd17
+          xrd18 xrd19 xrd20 xrd21 xrd22 xrd23 xrd24 xrd25 xrd26 xrd27 xrd28 xrd29 xrd30 xrd31 xrd32 xrd33 xrd34 xrd35}}
+    {fet {xfptop xfpbottom xfntop xfnbottom xfdtop xfdbottom} mim {xcdtop xcdbottom}}
+    {fet {xiptop xipbottom xintop xinbottom xidtop xidbottom xlpsource xlnsource xlooptop}}
+    {fet {xlpsink xlnsink xloopbottom xsdtop xsdbottom xtrimn0 xtrimn1 xtrimn2 xtrimn3 xtrimn4
+          xsntop0 xsntop1 xsntop2 xsntop3 xsntop4 xsnbottom0 xsnbottom1 xsnbottom2 xsnbottom3 xsnbottom4}}
+    {fet {xtptop4 xtptop3 xtptop2 xtptop1 xtptop0 xsptop0 xsptop1 xsptop2 xsptop3 xsptop4 xtrimp0 xtrimp1 xtrimp2}}
+    {fet {xtpbottom4 xtpbottom3 xtpbottom2 xtpbottom1 xtpbottom0 xspbottom0 xspbottom1 xspbottom2 xspbottom3 xspbottom4 xtrimp3 xtrimp4}}
+    {fet {xtntop4 xtntop3 xtntop2 xtntop1 xtntop0 xfixptop xfixptoppart}}
+    {fet {xtnbottom4 xtnbottom3 xtnbottom2 xtnbottom1 xtnbottom0 xfixpbottom xfixpbottompart}}
+    {fet {xfixntop xfixntoppart xfixnbottom xfixnbottompart}}
+}
+set probed {ptop pbottom ntop nbottom}
+
+proc draw {root rows probed} {
+    lay::read_spice [file join $root spice refladder.spice] refladder
+    file mkdir [file join $root build layout]
+    cd [file join $root build layout]
+
+    # Drawing starts from an empty cell, because load would read an earlier refladder.mag from here.
+    foreach stale [glob -nocomplain *.mag refladder.gds] { file delete $stale }
+    load refladder -force
+    snap internal
+    box values 0 0 0 0
+
+    # ROWS
+    set drawn {}
+    set ybottom 0.0
+    set index 0
+    foreach row $rows {
+        set half 0.0
+        foreach {kind names} $row {
+            foreach name $names {
+                set half [expr {max($half, [lay::height $kind $name])}]
+            }
+        }
+        set yc [expr {$ybottom + $half}]
+        set x 0.0
+        foreach {kind names} $row {
+            if {$kind eq "res"} {
+                set x [expr {[lay::resrow $index $names $x $yc VSS] + 3.0}]
+                lappend drawn {*}$names
+                continue
+            }
+            foreach name $names {
+                if {$kind eq "fet"} {
+                    set x [expr {[lay::fetgroup $index $name $x $yc] + 2.0}]
+                } else {
+                    set x [expr {[lay::mim $index $name $x $yc] + 2.0}]
+                }
+                lappend drawn $name
+            }
+        }
+        set ybottom [lay::channel $index [expr {$yc + $half}]]
+        incr index
+    }
+
+    # COMPLETENESS
+    foreach name [array names lay::netlist] {
+        if {[lsearch -exact $drawn $name] < 0} { error "$name is not placed" }
+    }
+    if {[llength $drawn] != [array size lay::netlist]} { error "a device is placed twice" }
+
+    # TRUNKS AND LABELS
+    lay::trunks -3.0 $probed
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    writeall force
+    gds write refladder.gds
+    puts [format "refladder: %d devices, %.1f um x %.1f um" [llength $drawn] \
+        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# Magic goes on after a script error, so the error is turned into an exit code for make.
+if {[catch {draw $root $rows $probed}]} {
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt
