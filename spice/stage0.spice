@@ -73,12 +73,18 @@ xload1p VDD F1P VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
 xload1n VDD F1N VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
 xload2p VDD F2P VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
 xload2n VDD F2N VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ matches xload0p
-xbleed0p F0P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies take 130 of the 150 uA static side current, two fingers share each drain
+xbleed0p F0P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies and a half unit take 135 of the 150 uA static side current
+xbleed0phalf F0P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ one 8 um finger, the finger width of the units
 xbleed0n F0N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed0p
-xbleed1p F1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 mult=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ seven unit copies take 70 of the 90 uA static side current, two fingers share each drain
+xbleed0nhalf F0N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ matches xbleed0phalf
+xbleed1p F1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 mult=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ seven unit copies and a half unit take 75 of the 90 uA static side current
+xbleed1phalf F1P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ one 8 um finger, the finger width of the units
 xbleed1n F1N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=7 mult=7 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed1p
-xbleed2p F2P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies take 130 of the 150 uA static side current, two fingers share each drain
+xbleed1nhalf F1N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ matches xbleed1phalf
+xbleed2p F2P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ thirteen unit copies and a half unit take 135 of the 150 uA static side current
+xbleed2phalf F2P VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ one 8 um finger, the finger width of the units
 xbleed2n F2N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4.64 ad=2.32 ps=33.16 pd=16.58   $ matches xbleed2p
+xbleed2nhalf F2N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ matches xbleed2phalf
 
 * RING
 xring0 F0P R1P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ 3.2 kohm, a segment settles in under 0.1 ns and a folder sees 9.5 kohm to each neighbour

@@ -5,7 +5,9 @@ xpass gate TRKB IN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.5
 xclamp gate TRKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42   $ only discharges the follower gate
 
 * FOLLOWER
-xfollow VDD gate OUT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ moderate inversion at 30 uA, Vgs near 0.65 V
+* The body is tied to the source in an isolated p-well in deep n-well. That removes the body effect,
+* which cost about 70 mV of Vgs at ss and -40 C, and raises the gain there from about 0.88 to 0.95.
+xfollow VDD gate OUT OUT sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ weak inversion at 30 uA, Vgs near 0.65 V at ss and -40 C
 
 * SWITCHED SINK
 * The sink is switched in its drain, not its gate, so the VBN line sees no gate kick every half period.

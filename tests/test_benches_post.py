@@ -8,7 +8,7 @@ def triangle(x, period, amplitude, phase=0.0):
     return amplitude * (2 / np.pi) * np.arcsin(np.sin(2 * np.pi * (x - phase) / period))
 
 
-def write_sweep(path, slopes, swings):
+def write_sweep(path, slopes, swings, tails=None, drop=None):
     x = np.linspace(-0.6, 0.6, 4801)
     columns = {"v(x)": x}
     for stage in range(4):
@@ -19,6 +19,14 @@ def write_sweep(path, slopes, swings):
             wave = np.clip(triangle(x, period, 10.0, j * period / 6) * slopes[stage] * period / 40.0, -amplitude, amplitude)
             columns[f"v(xdut.s{stage}f{j}p)"] = 1.4 + wave / 2
             columns[f"v(xdut.s{stage}f{j}n)"] = 1.4 - wave / 2
+    # every tail 150 mV over a 90 mV saturation voltage unless tails={(stage, index): (dip, at x)}
+    for stage in gains.TAIL_STAGES:
+        for index, (node, vdsat) in enumerate(gains.tail_columns(stage)):
+            dip, where = (tails or {}).get((stage, index), (0.0, 0.0))
+            columns[node] = 0.24 - dip * np.exp(-(((x - where) / 0.01) ** 2))
+            columns[vdsat] = np.full_like(x, 0.09)
+    if drop:
+        del columns[drop]
     names = list(columns)
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
@@ -59,6 +67,27 @@ def test_gains_refuses_a_short_sweep(tmp_path, capsys):
     path.write_text("\n".join(lines[:1000]))
     assert gains.main([str(tmp_path)]) == 1
     assert "not the full range" in capsys.readouterr().err
+
+
+def test_gains_tail_headroom_takes_the_least_tail_inside_the_range(tmp_path, capsys):
+    # a 110 mV dip on stage 2 at x = 0.3 counts, a deeper one on stage 3 at x = -0.55 is out of range
+    tails = {(2, 4): (0.110, 0.3), (3, 7): (0.200, -0.55), (1, 0): (0.020, -0.1)}
+    write_sweep(tmp_path / "sweep.txt", slopes=[2.6, 7.8, 23.4, 70.0], swings=[0.7] * 4, tails=tails)
+    assert gains.main([str(tmp_path)]) == 0
+    found = printed(capsys.readouterr().out)
+    assert found["tail_headroom_mv"] == pytest.approx(40.0, abs=0.5)
+    assert found["stage1_tail_headroom_mv"] == pytest.approx(130.0, abs=0.5)
+    assert found["stage2_tail_headroom_mv"] == pytest.approx(40.0, abs=0.5)
+    assert found["stage3_tail_headroom_mv"] == pytest.approx(150.0, abs=0.5)
+
+
+def test_gains_refuses_a_sweep_without_a_tail_column(tmp_path, capsys):
+    dropped = gains.tail_columns(3)[5][1]
+    write_sweep(tmp_path / "sweep.txt", slopes=[2.6, 7.8, 23.4, 70.0], swings=[0.7] * 4, drop=dropped)
+    assert gains.main([str(tmp_path)]) == 1
+    output = capsys.readouterr()
+    assert "tail_headroom_mv" not in output.out
+    assert "lacks the columns" in output.err
 
 
 def test_kick_finds_a_bump_on_the_right_stage(tmp_path, capsys):

@@ -12,10 +12,24 @@ FULL_SCALE = 0.5          # volts of x at either end of the range
 WINDOW_PER_VOLT = 3.0     # the lowest product A0..Ak is 3^(k+1) per volt of that stage's swing
 WINDOW_WIDTH = 1.5        # the highest is 1.5 times the lowest; the last stage has no upper bound
 PLANNED_SWING = 0.7       # volts p-p differential
+TAIL_STAGES = (1, 2, 3)
 
 
 def folder_columns(stage):
     return [(f"v(xdut.s{stage}f{j}p)", f"v(xdut.s{stage}f{j}n)") for j in range(3)]
+
+
+def tail_columns(stage):
+    """Source node and saturation voltage of every pair tail of a folding stage (its sources sit on VSS)."""
+    return [(f"v(xdut.xstage{stage}.xfold{j}.tail_{pair})",
+             f"@m.xdut.xstage{stage}.xfold{j}.x{pair}t.msky130_fd_pr__nfet_01v8[vdsat]")
+            for j in range(3) for pair in "abc"]
+
+
+def tail_headroom(x, data, stage, limit=FULL_SCALE):
+    """Least drain-source voltage over saturation voltage of the stage's tails inside +-limit, in volts."""
+    inside = np.abs(x) <= limit
+    return min(float(np.min(data[node][inside] - data[vdsat][inside])) for node, vdsat in tail_columns(stage))
 
 
 def crossing_slopes(x, signal, limit=FULL_SCALE):
@@ -52,6 +66,7 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     arguments = parser.parse_args(argv)
     columns = ["v(x)"] + [name for stage in range(4) for pair in folder_columns(stage) for name in pair]
+    columns += [name for stage in TAIL_STAGES for pair in tail_columns(stage) for name in pair]
     try:
         data = load_capture(os.path.join(arguments.folder, "sweep.txt"), columns)
     except CaptureError as error:
@@ -77,6 +92,11 @@ def main(argv=None):
         print(f"stage{stage}_planned_low_margin = {found['gain_min'] / found['planned_window_min']:.4g}")
         if stage < 3:
             print(f"stage{stage}_high_margin = {found['gain_max'] / found['window_max']:.4g}")
+
+    headrooms = [tail_headroom(x, data, stage) for stage in TAIL_STAGES]
+    for stage, headroom in zip(TAIL_STAGES, headrooms):
+        print(f"stage{stage}_tail_headroom_mv = {1000 * headroom:.4g}")
+    print(f"tail_headroom_mv = {1000 * min(headrooms):.4g}")
     return 0
 
 
