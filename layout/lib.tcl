@@ -9,6 +9,7 @@ namespace eval lay {
     variable netlist        ;# device name -> {nodes model params}
     array set netlist {}
     variable ports {}
+    variable riseup 1       ;# 1 when the row being drawn lies below its channel
 }
 
 # Coordinates are in um. Magic's internal unit is 5 nm.
@@ -266,7 +267,7 @@ proc lay::resrow {row names x0 yc dummynet} {
         set x2 [lindex $xs [expr {$i + 2}]]
         set y [expr {$yc + $side * $yhead}]
         paint metal1 $x1 [expr {$y - 0.8}] $x2 [expr {$y + 0.8}]
-        if {![string match "*segment*" $shared] && ![string match "dummy\[0-9\]*" $shared]} {
+        if {![internal $shared]} {
             pin $row $shared [expr {($x1 + $x2) / 2.0}] $y metal1
         }
         set last $b
@@ -296,7 +297,8 @@ proc lay::mim {row name x0 yc} {
     paint metal4 $xpad [expr {$yc - 0.3}] [expr {$xc - $w / 2.0}] [expr {$yc + 0.3}]
     via3 $xpad $yc
     pin $row $top $xpad $yc metal3
-    pin $row $bottom $xc [expr {$yc + $hy}] metal3
+    variable riseup
+    pin $row $bottom $xc [expr {$riseup ? $yc + $hy : $yc - $hy}] metal3
     return [expr {$xc + $hx + 0.5}]
 }
 
@@ -311,32 +313,130 @@ proc lay::height {kind name} {
     error "unknown row entry $kind"
 }
 
+# ROW
+# Draws the entries of a row ({res names}, {fet names ...}, {mim names ...}) left to right from
+# x = 0 with their centre lines on one height. Returns the names drawn and the top edge.
+proc lay::row {index row ybottom dummynet} {
+    set half 0.0
+    foreach {kind names} $row {
+        foreach name $names {
+            set half [expr {max($half, [height $kind $name])}]
+        }
+    }
+    set yc [expr {$ybottom + $half}]
+    set x 0.0
+    set drawn {}
+    foreach {kind names} $row {
+        switch $kind {
+            res {
+                set x [expr {[resrow $index $names $x $yc $dummynet] + 3.0}]
+                lappend drawn {*}$names
+            }
+            fet {
+                foreach name $names {
+                    set x [expr {[fetgroup $index $name $x $yc] + 2.0}]
+                    lappend drawn $name
+                }
+            }
+            mim {
+                foreach name $names {
+                    set x [expr {[mim $index $name $x $yc] + 2.0}]
+                    lappend drawn $name
+                }
+            }
+            default { error "unknown row entry $kind" }
+        }
+    }
+    return [list $drawn [expr {$yc + $half}]]
+}
+
+# Nodes inside a resistor string, joined head to head and never brought out.
+proc lay::internal {net} {
+    return [expr {[string match "*segment*" $net] || [string match "dummy\[0-9\]*" $net]}]
+}
+
+# The nets that a row brings to its channel, from the netlist.
+proc lay::rownets {row dummynet} {
+    set nets {}
+    foreach {kind names} $row {
+        foreach name $names {
+            lassign [device $name] nodes
+            switch $kind {
+                res { set nodes [concat [lrange $nodes 0 1] $dummynet] }
+                mim { set nodes [lrange $nodes 0 1] }
+            }
+            foreach net $nodes {
+                if {![internal $net] && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+            }
+        }
+    }
+    return $nets
+}
+
+proc lay::channelheight {nets} { return [expr {[llength $nets] * 0.7 + 0.3}] }
+
+# Track order in a channel. A riser from below and one from above at the same place must not
+# meet, so the net coming from below takes the lower track. The order is otherwise alphabetical.
+proc lay::trackorder {rows ybase nets} {
+    variable pins
+    set below {}
+    set above {}
+    foreach p $pins {
+        lassign $p r net x yp
+        if {[lsearch -exact $rows $r] < 0} continue
+        if {$yp < $ybase} { lappend below [list $net $x] } else { lappend above [list $net $x] }
+    }
+    foreach net $nets { set before($net) {} }
+    foreach b $below {
+        lassign $b low xb
+        foreach a $above {
+            lassign $a high xa
+            if {$low ne $high && abs($xa - $xb) < 0.75 && [lsearch -exact $before($high) $low] < 0} {
+                lappend before($high) $low
+            }
+        }
+    }
+    set order {}
+    set left $nets
+    while {[llength $left] > 0} {
+        set next ""
+        foreach net $left {
+            set ready 1
+            foreach low $before($net) {
+                if {[lsearch -exact $order $low] < 0} { set ready 0; break }
+            }
+            if {$ready} { set next $net; break }
+        }
+        if {$next eq ""} { error "risers of rows $rows cross in a cycle among $left" }
+        lappend order $next
+        set left [lsearch -all -inline -not -exact $left $next]
+    }
+    return $order
+}
+
 # RISERS AND CHANNEL
-# Every pin of a row rises on metal3 to its net's metal2 track in the channel above the row.
-# Returns the bottom of the next row.
-proc lay::channel {row ytop} {
+# A channel of metal2 tracks, one for each net, serves the row below it and the row above it.
+# Every pin of those rows reaches its net's track on a metal3 riser.
+proc lay::channel {rows ybase nets} {
     variable pins
     variable tracks
     variable channels
-    set nets {}
-    foreach p $pins {
-        lassign $p r net
-        if {$r eq $row && [lsearch -exact $nets $net] < 0} { lappend nets $net }
-    }
-    set nets [lsort -dictionary $nets]
-    set ybase [expr {$ytop + 1.2}]
+    set nets [trackorder $rows $ybase [lsort -dictionary $nets]]
     foreach net $nets {
-        set y [expr {$ybase + [lsearch -exact $nets $net] * 0.9}]
+        set y [expr {$ybase + 0.5 + [lsearch -exact $nets $net] * 0.7}]
         set xmin 1e9
         set xmax -1e9
         foreach p $pins {
             lassign $p r n x yp layer
-            if {$r ne $row || $n ne $net} continue
-            # Magic does not stack via2 on via1, so the metal1 pins step up before via2.
+            if {[lsearch -exact $rows $r] < 0 || $n ne $net} continue
+
+            # Magic does not stack via2 on via1, so a metal1 pin steps towards the track first.
             set ypin $yp
-            if {$layer eq "metal1"} { set yp [expr {$yp + 0.6}] }
+            if {$layer eq "metal1"} { set yp [expr {$yp + ($y > $yp ? 0.6 : -0.6)}] }
             if {$layer ne "metal3"} { via2 $x $yp }
-            paint metal3 [expr {$x - 0.2}] $yp [expr {$x + 0.2}] $y
+            set ymid [expr {($yp + $y) / 2.0}]
+            set reach [expr {max(abs($y - $yp) / 2.0, 0.35)}]
+            paint metal3 [expr {$x - 0.2}] [expr {$ymid - $reach}] [expr {$x + 0.2}] [expr {$ymid + $reach}]
             via2 $x $y
             if {$layer eq "metal1"} {
                 paint metal2 [expr {$x - 0.2}] $ypin [expr {$x + 0.2}] $yp
@@ -345,11 +445,17 @@ proc lay::channel {row ytop} {
             set xmin [expr {min($xmin, $x)}]
             set xmax [expr {max($xmax, $x)}]
         }
+        if {$xmin > $xmax} { error "net $net has no pin in rows $rows" }
         lappend tracks($net) [list $y $xmin $xmax]
         incr channels($net) 0
         incr channels($net)
     }
-    return [expr {$ybase + [llength $nets] * 0.9 + 1.0}]
+    foreach p $pins {
+        lassign $p r n
+        if {[lsearch -exact $rows $r] >= 0 && [lsearch -exact $nets $n] < 0} {
+            error "net $n of row $r has no track"
+        }
+    }
 }
 
 # TRUNKS
@@ -370,7 +476,7 @@ proc lay::trunks {x0 labelled} {
             }
             continue
         }
-        set xt [expr {$x0 - $index * 1.3}]
+        set xt [expr {$x0 - $index * 0.9}]
         incr index
         set ylow 1e9
         set yhigh -1e9
@@ -381,8 +487,8 @@ proc lay::trunks {x0 labelled} {
             set ylow [expr {min($ylow, $y)}]
             set yhigh [expr {max($yhigh, $y)}]
         }
-        paint metal3 [expr {$xt - 0.3}] [expr {$ylow - 0.2}] [expr {$xt + 0.3}] [expr {$yhigh + 0.2}]
-        box values [u [expr {$xt - 0.3}]] [u [expr {$yhigh - 0.2}]] [u [expr {$xt + 0.3}]] [u [expr {$yhigh + 0.2}]]
+        paint metal3 [expr {$xt - 0.2}] [expr {$ylow - 0.4}] [expr {$xt + 0.2}] [expr {$yhigh + 0.4}]
+        box values [u [expr {$xt - 0.2}]] [u [expr {$yhigh - 0.2}]] [u [expr {$xt + 0.2}]] [u [expr {$yhigh + 0.2}]]
         label $net c metal3
         if {$isport} {
             port make [expr {[lsearch -exact $ports $net] + 1}]

@@ -2,11 +2,11 @@ set root [pwd]
 source [file join $root layout lib.tcl]
 
 # FLOORPLAN
-# Bottom to top: the N, P and dummy ladders, then the followers and loop capacitors, the current
+# Bottom to top: the N and P ladders side by side, the dummy ladder, then the followers and loop capacitors, the current
 # sources, the sinks and switches, and the trim. Rows list device names of spice/refladder.spice.
 set rows {
-    {res {xrnunder xrn0 xrn1 xrn2 xrn3 xrn4 xrn5 xrn6 xrn7 xrn8 xrn9 xrn10 xrn11 xrn12 xrn13 xrn14 xrn15 xrn16 xrn17 xrnover}}
-    {res {xrpunder xrp0 xrp1 xrp2 xrp3 xrp4 xrp5 xrp6 xrp7 xrp8 xrp9 xrp10 xrp11 xrp12 xrp13 xrp14 xrp15 xrp16 xrp17 xrpover}}
+    {res {xrnunder xrn0 xrn1 xrn2 xrn3 xrn4 xrn5 xrn6 xrn7 xrn8 xrn9 xrn10 xrn11 xrn12 xrn13 xrn14 xrn15 xrn16 xrn17 xrnover}
+     res {xrpunder xrp0 xrp1 xrp2 xrp3 xrp4 xrp5 xrp6 xrp7 xrp8 xrp9 xrp10 xrp11 xrp12 xrp13 xrp14 xrp15 xrp16 xrp17 xrpover}}
     {res {xrd0 xrd1 xrd2 xrd3 xrd4 xrd5 xrd6 xrd7 xrd8 xrd9 xrd10 xrd11 xrd12 xrd13 xrd14 xrd15 xrd16 xrd17
           xrd18 xrd19 xrd20 xrd21 xrd22 xrd23 xrd24 xrd25 xrd26 xrd27 xrd28 xrd29 xrd30 xrd31 xrd32 xrd33 xrd34 xrd35}}
     {fet {xfptop xfpbottom xfntop xfnbottom xfdtop xfdbottom} mim {xcdtop xcdbottom}}
@@ -29,39 +29,33 @@ proc draw {root rows probed} {
     # Drawing starts from an empty cell, because load would read an earlier refladder.mag from here.
     foreach stale [glob -nocomplain *.mag refladder.gds] { file delete $stale }
     load refladder -force
+    catch {cellname delete (UNNAMED)}
     snap internal
     box values 0 0 0 0
 
     # ROWS
+    # Rows go in pairs around a shared channel, the lower row rising and the upper one falling.
     set drawn {}
     set ybottom 0.0
-    set index 0
-    foreach row $rows {
-        set half 0.0
-        foreach {kind names} $row {
-            foreach name $names {
-                set half [expr {max($half, [lay::height $kind $name])}]
-            }
+    for {set index 0} {$index < [llength $rows]} {incr index 2} {
+        set lower [lindex $rows $index]
+        set upper [lindex $rows [expr {$index + 1}]]
+        set lay::riseup 1
+        lassign [lay::row $index $lower $ybottom VSS] names ytop
+        lappend drawn {*}$names
+        set ybase [expr {$ytop + 0.2}]
+        set nets [lay::rownets $lower VSS]
+        foreach net [lay::rownets $upper VSS] {
+            if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
         }
-        set yc [expr {$ybottom + $half}]
-        set x 0.0
-        foreach {kind names} $row {
-            if {$kind eq "res"} {
-                set x [expr {[lay::resrow $index $names $x $yc VSS] + 3.0}]
-                lappend drawn {*}$names
-                continue
-            }
-            foreach name $names {
-                if {$kind eq "fet"} {
-                    set x [expr {[lay::fetgroup $index $name $x $yc] + 2.0}]
-                } else {
-                    set x [expr {[lay::mim $index $name $x $yc] + 2.0}]
-                }
-                lappend drawn $name
-            }
+        set ybottom [expr {$ybase + [lay::channelheight $nets] + 0.2}]
+        if {$upper ne ""} {
+            set lay::riseup 0
+            lassign [lay::row [expr {$index + 1}] $upper $ybottom VSS] names ytop
+            lappend drawn {*}$names
+            set ybottom [expr {$ytop + 1.5}]
         }
-        set ybottom [lay::channel $index [expr {$yc + $half}]]
-        incr index
+        lay::channel [list $index [expr {$index + 1}]] $ybase $nets
     }
 
     # COMPLETENESS

@@ -6,16 +6,15 @@ import klayout.lay as lay
 
 # SKY130 LAYERS (GDS layer, datatype, colour)
 LAYERS = [
-    ((64, 20), 0x8080ff, "nwell"),
-    ((65, 20), 0x40c040, "diff"),
-    ((66, 20), 0xd04040, "poly"),
-    ((66, 13), 0xa07040, "poly resistor"),
-    ((67, 20), 0xc080c0, "li1"),
-    ((68, 20), 0x4060ff, "met1"),
-    ((69, 20), 0xe040e0, "met2"),
-    ((70, 20), 0x30c0c0, "met3"),
+    ((64, 20), 0xc8c8ff, "nwell"),
+    ((65, 20), 0x40b040, "diff"),
+    ((66, 20), 0xd03030, "poly"),
+    ((66, 13), 0xb07030, "poly resistor"),
+    ((68, 20), 0x3050e0, "met1"),
+    ((69, 20), 0xf0a0f0, "met2"),
+    ((70, 20), 0x20a0a0, "met3"),
     ((71, 20), 0xe0a020, "met4"),
-    ((89, 44), 0xffff60, "capm"),
+    ((89, 44), 0xffe060, "capm"),
 ]
 
 WIDTH = 800
@@ -43,8 +42,8 @@ def main(gds, png):
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 1 if layer == 64 else 0
-        props.transparent = True
+        props.dither_pattern = 5 if name in ("nwell", "met2", "met3") else 0
+        props.transparent = False
         view.insert_layer(view.end_layers(), props)
     view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
     height = int(WIDTH * box.height() / box.width())

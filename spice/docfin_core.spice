@@ -17,9 +17,10 @@ xclock VDD VSS CLK TRACK PA PAB PB PBB STBA STBB clockgen
 * TRACK-AND-HOLD AND REFERENCES
 xth VDD VSS INP INN PB PBB VBP THP THN th
 xladder VDD VSS VREFP VREFN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VBN VBP PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 LOOPTOP LOOPTOP LOOPBOTTOM LOOPBOTTOM refladder
-* Ladder tap routes to stage 0. They sit here rather than in refladder, whose drawn layout LVS
-* compares without ideal elements. The benches that place refladder alone (stage0_offset, ladder_loop,
-* mismatch_ladder, refladder) are DC, AC or slow ramps, where these loads make no difference.
+* Ladder tap routes to stage 0. They sit here rather than in refladder, because LVS of the drawn
+* cell refuses ideal elements. Benches that place refladder alone go without them, which makes no
+* difference in ladder_loop (AC), mismatch_ladder (DC), stage0_offset and mismatch_stage0 (slow
+* ramps). The kickback transient of the refladder bench keeps only its own 20 fF gate load per tap.
 cwpm1 PM1 VSS 20f $ tap route to its preamplifier
 cwp0 P0 VSS 20f $ tap route to its preamplifier
 cwp1 P1 VSS 20f $ tap route to its preamplifier
