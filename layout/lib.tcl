@@ -210,10 +210,10 @@ proc lay::fetgroup {row name x0 yc} {
     return [expr {$right + 0.3}]
 }
 
-
 # RESISTOR ROW
 # A row of vertical res_high_po segments joined head to head into one string, with a shorted dummy
-# segment at each end tied to the guard ring. Returns the right edge.
+# segment at each end tied to the guard ring. The pitch and head offsets are those of the kit's
+# res_high_po_5p73 cell. Returns the right edge.
 proc lay::resrow {row names x0 yc dummynet} {
     set count [expr {[llength $names] + 2}]
     lassign [device [lindex $names 0]] nodes model params
@@ -279,7 +279,6 @@ proc lay::resrow {row names x0 yc dummynet} {
     pin $row $outer [lindex $xs end-1] [expr {$yc + $yhead}] metal1
     return [expr {$xc + $half}]
 }
-
 
 # MIM CAPACITOR
 # The top plate leaves on metal4 to the left of the metal3 bottom plate. Returns the right edge.
