@@ -429,7 +429,7 @@ proc lay::channel {rows ybase nets} {
             lassign $p r n x yp layer
             if {[lsearch -exact $rows $r] < 0 || $n ne $net} continue
 
-            # Magic does not stack via2 on via1, so a metal1 pin steps towards the track first.
+            # metal1 pins put via2 0.6 um beside via1, towards the track
             set ypin $yp
             if {$layer eq "metal1"} { set yp [expr {$yp + ($y > $yp ? 0.6 : -0.6)}] }
             if {$layer ne "metal3"} { via2 $x $yp }
