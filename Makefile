@@ -1,8 +1,9 @@
 CONFIG := signoff/docfin.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
-BENCHES := sine64 sine150 startup stage0_offset midscale_trim overrange stage_gains strobe_kick
+BENCHES := sine64 sine150 startup stage0_offset stage0_crossings midscale_trim residue overrange stage_gains strobe_kick ladder_loop
 
-.PHONY: deps sim test pytest signoff plots layout $(BENCHES)
+.PHONY: deps sim test pytest signoff plots layout crossed $(BENCHES)
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -10,13 +11,14 @@ deps:
 # sine64 record at tt: codes in build/signoff/docfin.sim.sine64/spec/sine64/tt/codes.txt
 sim: deps sine64
 
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration, drawn cells after the converter; a failure in one still runs the rest
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -25,6 +27,11 @@ $(BENCHES): deps
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore matplotlib
 	python3 scripts/plot_results.py build/signoff/docfin "signoff run of commit $$(git rev-parse --short HEAD)"
+
+# crossed corners, outside CI: the shortest bench of each block once at each corner of corners/crossed.toml
+CROSSED := slow_high_supply,slow_typical_passives,slow_low_passives,fast_low_supply,fast_cold,fast_high_passives,sf,fs
+crossed: deps
+	signoff sim corners/crossed.toml startup ladder_loop stage0_crossings stage_gains strobe_kick residue --corner $(CROSSED) --out build/crossed
 
 # refladder layout: build/layout/refladder.gds and .mag
 layout:

@@ -57,3 +57,38 @@ Trim code from track mode missed in clocked conversion
 ------------------------------------------------------
 
 The first trim search chose its code from the track-mode transition alone. In track mode the trimmed transition landed within 0.04 LSB of its target, but the clocked staircase then found it up to 0.48 LSB away at tt and 0.54 LSB away at fast, because track mode does not see the hold steps and the comparators. The search now runs a clocked staircase at that code, corrects the code by what it finds, and confirms with a second staircase. At tt the after-trim errors fell to 0.12 LSB at most.
+
+Arrayed devices with the mismatch of one unit
+---------------------------------------------
+
+The kit scales the mismatch of an instance by 1/sqrt(w l mult), and copies made with ``m`` share one draw. Every arrayed device had ``m`` without ``mult``, so the 32-unit T/H followers, the replica followers, the bleeds and the tails drew the mismatch of a single unit, and stage0_offset gave 8.8 mV sigma. Every arrayed device now carries ``mult`` equal to ``m``, and the same bench gave 3.93 mV sigma over 30 samples at tt with nothing else changed.
+
+Ladder matching lost in the contact heads
+-----------------------------------------
+
+Each 1.41 by 1.2 um res_high_po half segment had 221 ohm of its 555 ohm in contact heads, which mismatch by about 5 % at that width, so the ladder alone gave 1.56 mV sigma of P4 - N4 (mismatch_ladder, 30 samples, tt). The half segments of the ladders, the over-range ends and the dummy ladder are now res_high_po_5p73 of 8.5 um with 59 ohm of heads, and the same term reads 0.27 mV.
+
+Ladder loops could not be broken after extraction
+-------------------------------------------------
+
+The ladder current loops closed inside refladder, and a bench cannot cut a net of an extracted cell. Each loop now leaves the cell between an A pin (follower drain and dominant-pole MIM) and a B pin (mirror gates), joined in docfin_core and in every bench that holds refladder, and ladder_loop puts its double-injection probe between them.
+
+Loop bench missing a vector under signoff
+-----------------------------------------
+
+The ladder_loop deck tested v(vrefp) after its operating point, but its save list did not name that node. Plain ngspice kept every vector and passed, while signoff keeps to the save list and the run failed. v(vrefp) is now saved.
+
+Trim staircase too long for CI
+------------------------------
+
+Each clocked staircase of the trim search held 30 levels 0.06 LSB apart behind four warm-up samples, and a second one followed whenever the code moved, so the 15 trim runs took 162 CPU-minutes. A staircase costs about 9 CPU-seconds a sample period at tt, while the track-mode ramps cost about 8 seconds each. The first staircase now holds 12 levels 0.1 LSB apart, each later one 10 levels, behind three warm-up samples, with a 100 ps step limit that gave the same codes as 50 ps in two thirds of the time. The search stops at a code it has already measured, because a staircase resolves 0.1 LSB and a code moves about 0.13 LSB, so a correction can swing between two neighbours.
+
+Trim error bounded by the staircase taken as measured
+-----------------------------------------------------
+
+When the 40 to 41 transition lay outside the last staircase, the search reported the staircase's half-width as the error after trim. With the shorter confirmation staircase that bound is 0.45 LSB, which would have passed the row on a transition that was never seen. A run whose staircases never hold the transition now fails with the codes and errors it tried.
+
+Trim ramps shifted by the staircase breakpoints
+-----------------------------------------------
+
+The staircase source was written into the deck before the ramps, and its corners set breakpoints in the track-mode ramps. The transition found by the ramps moved by 0.02 LSB and the ramp lag from 0.30 to 0.20 mV when the staircase changed. The staircase source now holds a constant until it is written in before each clocked run.

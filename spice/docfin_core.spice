@@ -69,7 +69,7 @@ xstage3b VDD VSS S3F2P S3F2N STBB C14 C14B strongarm
 
 * WIRE ESTIMATES
 * Routing between blocks, from a floorplan of about 400 um by 300 um at 0.2 fF/um. The T/H outputs
-* and the ladder taps carry their route inside th and refladder.
+* carry their route inside th, and the ladder taps theirs beside xladder above.
 cwvbn VBN VSS 300f   $ bias line along every stage
 cwvbp VBP VSS 300f
 cws0h0p S0H0P VSS 5f
