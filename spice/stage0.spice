@@ -1,36 +1,38 @@
 .subckt stage0_preamp VDD VSS INP REFP INN REFN VBN OUTP OUTN
 
 * INPUT PAIRS
-xinp OUTN INP sinp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58   $ gm/Id near 20 at 15 uA leaves 0.25 V over the tail at x = -0.5 V, two fingers halve the drain load
-xrefp OUTP REFP srefp VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58   $ matches xinp
-xinn OUTP INN sinn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58   $ matches xinp
-xrefn OUTN REFN srefn VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58   $ matches xinp
+* Each preamplifier compares through four input devices, so their threshold mismatch enters four times.
+xinp OUTN INP sinp VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ four times the area of 20/0.5 at the same W/L halves the threshold term, Vgs 20 mV lower
+xrefp OUTP REFP srefp VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ matches xinp
+xinn OUTP INN sinn VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ matches xinp
+xrefn OUTN REFN srefn VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ matches xinp
 
 * DEGENERATION
-xdegp sinp srefp VSS sky130_fd_pr__res_high_po_0p69 l=5.7   $ 3.0 kohm sets the gain near 2.8, linear past 170 mV of x
-xdegn sinn srefn VSS sky130_fd_pr__res_high_po_0p69 l=5.7   $ matches xdegp
+xdegp sinp srefp VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ 3.4 kohm holds the gain near 2.6 with the larger pairs, linear past 170 mV of x
+xdegn sinn srefn VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xdegp
 
 * SPLIT TAILS
-xtailinp sinp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   $ 1.5 unit copies, 15 uA
-xtailrefp srefp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   $ 1.5 unit copies, 15 uA
-xtailinn sinn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   $ 1.5 unit copies, 15 uA
-xtailrefn srefn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58   $ 1.5 unit copies, 15 uA
+* A tail difference needs half of it through the degeneration, an offset of half the difference times 3.4 kohm.
+xtailinp sinp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ 14 uA as the 1.5-unit 6/1 copy at tt, 2.8 times its area; Vdsat 22 mV higher
+xtailrefp srefp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
+xtailinn sinn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
+xtailrefn srefn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
 
 * LOADS
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=30.5   $ 16.0 kohm, 30 uA puts the output near 1.35 V
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po_0p69 l=30.5   $ matches xloadp
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=63.4   $ 14.9 kohm, 29 uA puts the output near 1.37 V; the wider body and smaller head halve the 0.5 % mismatch of a 0.69 um load
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po_1p41 l=63.4   $ matches xloadp
 .ends
 
 .subckt stage0_foldpair VSS GP GN DP DN VBN
 
 * PAIR
-xleft DP GP sleft VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58   $ regular Vt keeps the on device out of deep triode with its gate near VDD, short and fingered for a light preamplifier load
-xright DN GN sright VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 as=2.32 ad=1.16 ps=17.16 pd=8.58   $ matches xleft
-xdeg sleft sright VSS sky130_fd_pr__res_high_po_0p69 l=13   $ 6.8 kohm sets the fold gain near 1.05 and keeps it linear to 74 mV of x
+xleft DP GP sleft VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58   $ regular Vt keeps the on device out of deep triode with its gate near VDD; twice the area of 8/0.35 at the same gm, fingered for a light preamplifier load
+xright DN GN sright VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58   $ matches xleft
+xdeg sleft sright VSS sky130_fd_pr__res_high_po_0p69 l=13.4   $ 6.8 kohm sets the fold gain near 0.97 and keeps it linear to 74 mV of x
 
 * SPLIT TAILS
-xtailleft sleft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ three unit copies, 30 uA
-xtailright sright VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ three unit copies, 30 uA
+xtailleft sleft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=3 mult=3 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ three 12/3 units, 30 uA, nine times the area of the 12/1 tail of release 0.1
+xtailright sright VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=3 mult=3 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ matches xtailleft
 .ends
 
 .subckt stage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP TRK TRKB
@@ -50,21 +52,31 @@ xpre8 VDD VSS THP P8 THN N0 VBN A8P A8N stage0_preamp
 xpre9 VDD VSS THP P9 THN NM1 VBN A9P A9N stage0_preamp
 
 * FOLDING PAIRS
-xfoldm1 VSS AM1P AM1N F2N F2P VBN stage0_foldpair   $ folder 2, sign +
-xfold0 VSS A0P A0N F0P F0N VBN stage0_foldpair   $ folder 0, sign -
-xfold1 VSS A1P A1N F1P F1N VBN stage0_foldpair   $ folder 1, sign -
-xfold2 VSS A2P A2N F2P F2N VBN stage0_foldpair   $ folder 2, sign -
-xfold3 VSS A3P A3N F0N F0P VBN stage0_foldpair   $ folder 0, sign +
-xfold4 VSS A4P A4N F1N F1P VBN stage0_foldpair   $ folder 1, sign +
-xfold5 VSS A5P A5N F2N F2P VBN stage0_foldpair   $ folder 2, sign +
-xfold6 VSS A6P A6N F0P F0N VBN stage0_foldpair   $ folder 0, sign -
-xfold7 VSS A7P A7N F1P F1N VBN stage0_foldpair   $ folder 1, sign -
-xfold8 VSS A8P A8N F2P F2N VBN stage0_foldpair   $ folder 2, sign -
-xfold9 VSS A9P A9N F0N F0P VBN stage0_foldpair   $ folder 0, sign +
+xfoldm1 VSS AM1P AM1N F2N F2P foldbias stage0_foldpair   $ folder 2, sign +
+xfold0 VSS A0P A0N F0P F0N foldbias stage0_foldpair   $ folder 0, sign -
+xfold1 VSS A1P A1N F1P F1N foldbias stage0_foldpair   $ folder 1, sign -
+xfold2 VSS A2P A2N F2P F2N foldbias stage0_foldpair   $ folder 2, sign -
+xfold3 VSS A3P A3N F0N F0P foldbias stage0_foldpair   $ folder 0, sign +
+xfold4 VSS A4P A4N F1N F1P foldbias stage0_foldpair   $ folder 1, sign +
+xfold5 VSS A5P A5N F2N F2P foldbias stage0_foldpair   $ folder 2, sign +
+xfold6 VSS A6P A6N F0P F0N foldbias stage0_foldpair   $ folder 0, sign -
+xfold7 VSS A7P A7N F1P F1N foldbias stage0_foldpair   $ folder 1, sign -
+xfold8 VSS A8P A8N F2P F2N foldbias stage0_foldpair   $ folder 2, sign -
+xfold9 VSS A9P A9N F0N F0P foldbias stage0_foldpair   $ folder 0, sign +
 
 * BALANCING PAIRS
-xbalance0 VSS VDD VSS F0N F0P VBN stage0_foldpair   $ full current into F0N raises F0
-xbalance2 VSS VDD VSS F2P F2N VBN stage0_foldpair   $ full current into F2P lowers F2
+xbalance0 VSS VDD VSS F0N F0P foldbias stage0_foldpair   $ full current into F0N raises F0
+xbalance2 VSS VDD VSS F2P F2N foldbias stage0_foldpair   $ full current into F2P lowers F2
+
+* FOLD TAIL BIAS
+* The folding tails are drawn at L = 3 um for matching and mirror a diode of their own unit. The diode
+* takes two copies of the release 0.1 tail (12/1 on VBN) through a pfet mirror, because a 12/3 tail on
+* VBN itself carries 4 % less at fast and 6 % more at slow, and the folder common mode, set by the
+* tails against the bleed sources, would move with that error.
+xfoldsink foldmirror VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 m=2 mult=2 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ two 30 uA tails of release 0.1
+xfoldmirror foldmirror foldmirror VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 mult=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ six unit diodes
+xfoldsource foldbias foldmirror VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 mult=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches xfoldmirror, 60 uA
+xfolddiode foldbias foldbias VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=6 mult=6 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ six tail units, so each three-unit tail carries 30 uA
 
 * FOLDER LOADS AND BLEEDS
 xload0p VDD F0P VSS sky130_fd_pr__res_high_po_0p69 l=30.4   $ 15.9 kohm sets about 0.7 V p-p across the ring

@@ -17,10 +17,10 @@ xchp holdp VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF
 xchn holdn VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF
 
 * FOLLOWERS
-xfp VSS holdp THP THP sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=32 mult=32 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 32 units of 10 uA, wide for Vsg near 0.85 V at tt
-xfn VSS holdn THN THN sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=32 mult=32 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 32 units of 10 uA, wide for Vsg near 0.85 V at tt
-xip THP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=32 mult=32 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 320 uA from VBP
-xin THN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=32 mult=32 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 320 uA from VBP
+xfp VSS holdp THP THP sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=64 mult=64 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ 64 units of 10 uA, twice the 32 of release 0.1 for 0.7 mV of pair mismatch; the replicas keep the unit
+xfn VSS holdn THN THN sky130_fd_pr__pfet_01v8 w=12 l=0.18 m=64 mult=64 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ matches xfp
+xip THP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=64 mult=64 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 640 uA from VBP
+xin THN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=64 mult=64 as=4.64 ad=4.64 ps=32.58 pd=32.58 $ 640 uA from VBP
 
 * WIRE LOAD
 cwp THP VSS 50f $ route to 22 preamplifier gates
