@@ -33,6 +33,10 @@ CROSSED := slow_high_supply,slow_typical_passives,slow_low_passives,fast_low_sup
 crossed: deps
 	signoff sim corners/crossed.toml startup ladder_loop stage0_crossings stage_gains strobe_kick residue --corner $(CROSSED) --out build/crossed
 
-# refladder layout: build/layout/refladder.gds and .mag
+# refladder and stage0 layouts: build/layout/*.gds and .mag, stage0 from its LVS schematic without wire estimates
+# (refladder first, because it clears every .mag in build/layout)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/refladder.tcl
+	$(MAGIC) layout/refladder.tcl
+	python3 scripts/make_lvs_netlist.py spice/stage0.spice spice/swfollower.spice build/lvs/stage0.spice
+	$(MAGIC) layout/stage0.tcl

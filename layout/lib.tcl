@@ -9,7 +9,10 @@ namespace eval lay {
     variable netlist        ;# device name -> {nodes model params}
     array set netlist {}
     variable ports {}
+    variable order {}       ;# device names in netlist order
     variable riseup 1       ;# 1 when the row being drawn lies below its channel
+    variable substrate VSS  ;# body net of devices outside deep n-well
+    variable wellnet VDD    ;# net of the n-well ring around a deep n-well
 }
 
 # Coordinates are in um. Magic's internal unit is 5 nm.
@@ -95,6 +98,85 @@ proc lay::read_spice {path cell} {
     if {[llength $ports] == 0} { error "no .subckt $cell in $path" }
 }
 
+# Reads a .subckt and every subcircuit below it into lay::netlist, flattened. Devices and internal
+# nets take the instance path with slashes (xpre0/xinp, xpre0/sinp).
+proc lay::read_flat {path cell} {
+    variable ports
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        set line [string trim [lindex [split $line "\$"] 0]]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set current ""
+    foreach line $lines {
+        set words [split [regsub -all {\s+} $line " "] " "]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set current [lindex $words 1]
+            set subckts($current) [list [lrange $words 2 end] {}]
+        } elseif {$head eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string index $head 0] ne "."} {
+            set body [lindex $subckts($current) 1]
+            lappend body $words
+            lset subckts($current) 1 $body
+        }
+    }
+    if {![info exists subckts($cell)]} { error "no .subckt $cell in $path" }
+    set ports [lindex $subckts($cell) 0]
+    set map {}
+    foreach port $ports { dict set map $port $port }
+    flatten subckts $cell "" $map
+}
+
+proc lay::flatten {subcktsname cell prefix map} {
+    variable netlist
+    variable order
+    upvar $subcktsname subckts
+    foreach words [lindex $subckts($cell) 1] {
+        set name "$prefix[lindex $words 0]"
+        set plain {}
+        set params [dict create m 1]
+        foreach word [lrange $words 1 end] {
+            if {[string first "=" $word] > 0} {
+                lassign [split $word "="] key value
+                dict set params [string tolower $key] $value
+            } else {
+                lappend plain $word
+            }
+        }
+        set last [lindex $plain end]
+        if {[info exists subckts($last)]} {
+            set inner [dict create]
+            foreach port [lindex $subckts($last) 0] node [lrange $plain 0 end-1] {
+                if {$node eq ""} { error "instance $name has too few nodes for $last" }
+                dict set inner $port [mapnet $map $prefix $node]
+            }
+            flatten subckts $last "$name/" $inner
+            continue
+        }
+        set index [lsearch -glob $plain "sky130_*"]
+        if {$index < 0} { error "$name has no kit model" }
+        set nodes {}
+        foreach node [lrange $plain 0 [expr {$index - 1}]] { lappend nodes [mapnet $map $prefix $node] }
+        set netlist($name) [list $nodes [lindex $plain $index] $params]
+        lappend order $name
+    }
+}
+
+proc lay::mapnet {map prefix node} {
+    if {[dict exists $map $node]} { return [dict get $map $node] }
+    return "$prefix$node"
+}
+
 proc lay::device {name} {
     variable netlist
     if {![info exists netlist($name)]} { error "device $name is not in the netlist" }
@@ -131,14 +213,19 @@ proc lay::pin {row net x y layer} {
 # TRANSISTOR GROUP
 # Units of one device side by side at a fixed pitch, every unit with its own guard ring. Adjacent
 # units share the metal between them, so the bars alternate source and drain. Source bars and
-# the gate rise to straps above the units, body and drain bars to straps below.
-# Returns the right edge of the group.
+# the gate rise to straps above the units, body and drain bars to straps below. A device written
+# with nf fingers is drawn as m times nf units of w/nf. An nfet whose body is not the substrate
+# gets an isolated p-well in deep n-well, drawn by the kit's own procedure, with its n-well ring
+# on the well net. Returns the right edge of the group.
 proc lay::fetgroup {row name x0 yc} {
+    variable substrate
+    variable wellnet
     lassign [device $name] nodes model params
     lassign $nodes drain gate source body
-    set w [dict get $params w]
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    set w [expr {[dict get $params w] / double($nf)}]
     set l [dict get $params l]
-    set count [dict get $params m]
+    set count [expr {[dict get $params m] * $nf}]
     if {[string match "*pfet*" $model]} {
         set type pfet
         set padtop 0.205
@@ -148,14 +235,15 @@ proc lay::fetgroup {row name x0 yc} {
         set padtop 0.16
         set ringbottom 0.9
     }
-    set def [cell sky130_fd_pr__${type}_01v8 w $w l $l nf 1 guard 1 viagb 100]
+    set isolated [isolated $name]
+    set def [cell $model w $w l $l nf 1 guard 1 viagb 100]
     set pitch [expr {$l + 2.8}]
     set hw [expr {$w / 2.0}]
     set ys [expr {$yc + $hw + 1.5}]
     set yg [expr {$yc + $hw + 2.3}]
     set yb [expr {$yc - $hw - 1.5}]
     set yd [expr {$yc - $hw - 2.3}]
-    set left [expr {$x0 + 4.4}]
+    set left [expr {$x0 + ($isolated ? 6.4 : 4.4)}]
     set right [expr {$left + $count * $pitch}]
 
     # units
@@ -207,19 +295,53 @@ proc lay::fetgroup {row name x0 yc} {
     if {$type eq "pfet"} {
         paint nwell $left [expr {$yc - $hw - 1.1}] $right [expr {$yc + $hw + 1.1}]
     }
+    if {$isolated} {
+        set ring [expr {$l / 2.0 + 0.8}]
+        set x1 [expr {$left + $pitch / 2.0 - $ring - 1.6}]
+        set x2 [expr {$right - $pitch / 2.0 + $ring + 1.6}]
+        deepwell $row $x1 [expr {$yc - $hw - 2.6}] $x2 [expr {$yc + $hw + 2.6}] $yc
+
+        # deep n-well to unrelated n-well is 4.5 um
+        return [expr {$x2 + 5.0}]
+    }
     return [expr {$right + 0.3}]
+}
+
+proc lay::isolated {name} {
+    variable substrate
+    lassign [device $name] nodes model
+    return [expr {[string match "*nfet*" $model] && [lindex $nodes 3] ne $substrate}]
+}
+
+# Deep n-well over the box, with the kit's n-well ring contacted on its left side at height y.
+proc lay::deepwell {row x1 y1 x2 y2 y} {
+    variable wellnet
+    set x1 [expr {round($x1 / 0.01) * 0.01}]
+    set x2 [expr {round($x2 / 0.01) * 0.01}]
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::deep_nwell_draw
+    set xring [expr {$x1 - 0.03}]
+    paint metal1 [expr {$xring - 0.17}] [expr {$y - 0.4}] [expr {$xring + 0.17}] [expr {$y + 0.4}]
+    foreach dy {-0.25 0.25} {
+        square mcon $xring [expr {$y + $dy}] 0.085
+    }
+    pin $row $wellnet $xring $y metal1
 }
 
 # RESISTOR ROW
 # A row of vertical res_high_po segments joined head to head into one string, with a shorted dummy
 # segment at each end tied to the guard ring. The pitch and head offsets are those of the kit's
-# res_high_po_5p73 cell. Returns the right edge.
+# res_high_po cells, whose heads of every width cover the same height. Returns the right edge.
 proc lay::resrow {row names x0 yc dummynet} {
     set count [expr {[llength $names] + 2}]
     lassign [device [lindex $names 0]] nodes model params
     set l [dict get $params l]
-    set def [cell $model w 5.73 l $l nx $count viagl 100 viagr 100]
-    set pitch 6.21
+    set w [reswidth $model]
+    set def [cell $model w $w l $l nx $count viagl 100 viagr 100]
+    set pitch [expr {$w + 0.48}]
+
+    # Narrow segments put the end pins 1.2 um from the first join pin, so they move outwards.
+    set shift [expr {$pitch < 2.0 ? 0.2 : 0.0}]
     set half [expr {$count * $pitch / 2.0 + 0.325}]
     set xc [expr {$x0 + $half}]
     place $def $xc $yc
@@ -260,7 +382,7 @@ proc lay::resrow {row names x0 yc dummynet} {
         if {$shared eq ""} { error "[lindex $names $i] and its neighbour share no node" }
         if {$i == 0} {
             set outer [lindex $a [expr {1 - [lsearch -exact $a $shared]}]]
-            pin $row $outer [lindex $xs 1] [expr {$yc + $yhead}] metal1
+            pin $row $outer [expr {[lindex $xs 1] - $shift}] [expr {$yc + $yhead}] metal1
             set side -1
         }
         set x1 [lindex $xs [expr {$i + 1}]]
@@ -276,8 +398,199 @@ proc lay::resrow {row names x0 yc dummynet} {
     }
     set outer [lindex $last [expr {1 - [lsearch -exact $last $lastshared]}]]
     if {$side != 1} { error "the string of $row does not end on a top head" }
-    pin $row $outer [lindex $xs end-1] [expr {$yc + $yhead}] metal1
+    pin $row $outer [expr {[lindex $xs end-1] + $shift}] [expr {$yc + $yhead}] metal1
     return [expr {$xc + $half}]
+}
+
+# Body width of a res_high_po model from its name (res_high_po_0p69 is 0.69 um).
+proc lay::reswidth {model} {
+    return [string map {p .} [lindex [split $model _] end]]
+}
+
+# RESISTOR UNITS
+# Separate res_high_po segments, each a kit cell of its own with the guard rings of neighbours laid
+# on each other, between two dummies tied to the ring. The first node leaves the top head left of
+# the centre line and the second the bottom head right of it, so the two risers of a segment
+# pass each other. Returns the right edge.
+proc lay::resunits {row names x0 yc dummynet} {
+    lassign [device [lindex $names 0]] nodes model params
+    set l [dict get $params l]
+    set w [reswidth $model]
+    set def [cell $model w $w l $l nx 1 viagl 100 viagr 100]
+    set ring [expr {($w + 0.48) / 2.0 + 0.325}]
+    set pitch [expr {2.0 * $ring}]
+    set hl [expr {$l / 2.0}]
+    set headlow [expr {$hl - 0.025}]
+    set headhigh [expr {$hl + 2.02}]
+    set yhead [expr {($headlow + $headhigh) / 2.0}]
+    set units [concat - $names -]
+    set x [expr {$x0 + 0.5 + $ring + 0.21}]
+    foreach name $units {
+        place $def $x $yc
+        if {$name eq "-"} {
+            set side [expr {$x < $x0 + $pitch + 1.0 ? -1 : 1}]
+            foreach sy {1 -1} {
+                paint metal1 [expr {$x - 0.25}] [expr {$yc + $sy * ($headlow + 0.3)}] \
+                    [expr {$x + $side * $ring}] [expr {$yc + $sy * ($headhigh - 0.3)}]
+            }
+            pin $row $dummynet $x [expr {$yc + $yhead}] metal1
+        } else {
+            lassign [device $name] nodes model2 params2
+            if {$model2 ne $model || [dict get $params2 l] != $l} { error "$name differs from its row" }
+            pin $row [lindex $nodes 0] [expr {$x - 0.4}] [expr {$yc + $yhead}] metal1
+            pin $row [lindex $nodes 1] [expr {$x + 0.4}] [expr {$yc - $yhead}] metal1
+        }
+        set x [expr {$x + $pitch}]
+    }
+    return [expr {$x - $pitch + $ring + 0.21 + 0.5}]
+}
+
+# MATCHED TRANSISTORS
+# Units of several devices of one size in the order of a pattern (device names, - for a dummy),
+# one kit cell a unit with the guard rings of neighbours laid on each other. Every unit keeps its
+# own source and drain contacts, because neighbours belong to different devices. Source and drain
+# leave on metal3 from via stacks on their contacts to metal2 straps, sources and gates above the
+# units, bodies and drains below, one strap a net. Dummies tie gate, source and drain to the first
+# body strap. Returns the right edge.
+proc lay::ccgroup {row pattern x0 yc} {
+    set names {}
+    foreach name $pattern {
+        if {$name ne "-" && [lsearch -exact $names $name] < 0} { lappend names $name }
+    }
+    lassign [device [lindex $names 0]] nodes model params
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+    set w [expr {[dict get $params w] / double($nf)}]
+    set l [dict get $params l]
+    foreach name $names {
+        lassign [device $name] nodes2 model2 params2
+        set nf2 [expr {[dict exists $params2 nf] ? [dict get $params2 nf] : 1}]
+        if {$model2 ne $model || [dict get $params2 w] / double($nf2) != $w || [dict get $params2 l] != $l} {
+            error "$name differs in size from [lindex $names 0]"
+        }
+        if {[llength [lsearch -all -exact $pattern $name]] != [dict get $params2 m] * $nf2} {
+            error "$name has [dict get $params2 m] times $nf2 units, the pattern another count"
+        }
+    }
+    if {[string match "*pfet*" $model]} {
+        set padtop 0.205
+        set ringbottom 0.945
+    } else {
+        set padtop 0.16
+        set ringbottom 0.9
+    }
+    set def [cell $model w $w l $l nf 1 guard 1 viagb 100]
+    set hw [expr {$w / 2.0}]
+    set pitch [expr {$l + 1.43}]
+    set contact [expr {$l / 2.0 + 0.145}]
+
+    # straps
+    set above {}
+    set below {}
+    foreach role {source gate} index {2 1} {
+        foreach name $names {
+            set net [lindex [lindex [device $name] 0] $index]
+            if {[lsearch -exact $above [list $role $net]] < 0} { lappend above [list $role $net] }
+        }
+    }
+    foreach role {body drain} index {3 0} {
+        foreach name $names {
+            set net [lindex [lindex [device $name] 0] $index]
+            if {[lsearch -exact $below [list $role $net]] < 0} { lappend below [list $role $net] }
+        }
+    }
+    set straps {}
+    set i 0
+    foreach strap $above {
+        lappend straps [concat $strap [expr {$yc + $hw + 1.5 + 0.8 * $i}]]
+        incr i
+    }
+    set i 0
+    foreach strap $below {
+        lappend straps [concat $strap [expr {$yc - $hw - 1.5 - 0.8 * $i}]]
+        incr i
+    }
+    set yb [expr {$yc - $hw - 1.5}]
+    set left [expr {$x0 + 1.1 + [llength $straps] * 1.0}]
+
+    # units
+    set cx [expr {$left + $pitch / 2.0}]
+    foreach name $pattern {
+        place $def $cx $yc
+        set xs [expr {$cx - $contact}]
+        set xd [expr {$cx + $contact}]
+
+        # body down
+        paint metal1 [expr {$cx - 0.16}] [expr {$yc - $hw - $ringbottom}] [expr {$cx + 0.16}] $yb
+        via1 $cx $yb
+
+        if {$name eq "-"} {
+            paint metal1 [expr {$cx - 0.145}] [expr {$yc - $hw - $padtop}] [expr {$cx + 0.145}] [expr {$yc - $hw - $ringbottom}]
+            foreach x [list $xs $xd] {
+                stack $x $yc -1 $yb
+            }
+        } else {
+            lassign [lindex [device $name] 0] drain gate source body
+            set yg [strapy $straps gate $gate]
+            paint metal1 [expr {$cx - 0.145}] [expr {$yc + $hw + $padtop}] [expr {$cx + 0.145}] $yg
+            via1 $cx $yg
+            paint metal1 [expr {$cx - 0.145}] [expr {$yc - $hw - $padtop}] [expr {$cx + 0.145}] [expr {$yc - $hw - $padtop - 0.35}]
+            if {[strapy $straps body $body] != $yb} { error "$name has its body on another strap than the dummies" }
+            stack $xs $yc 1 [strapy $straps source $source]
+            stack $xd $yc -1 [strapy $straps drain $drain]
+        }
+        set last $cx
+        set cx [expr {$cx + $pitch}]
+    }
+
+    # The ring bars under neighbouring units stop 0.05 um apart, so one bar runs under the group.
+    set first [expr {$left + $pitch / 2.0}]
+    paint metal1 $first [expr {$yc - $hw - $ringbottom}] $last [expr {$yc - $hw - $ringbottom + 0.23}]
+
+    # straps to their risers in the margin on the left
+    set i 0
+    foreach strap $straps {
+        lassign $strap role net y
+        set xr [expr {$x0 + 0.4 + $i * 1.0}]
+        paint metal2 $xr [expr {$y - 0.2}] [expr {$last + $contact + 0.2}] [expr {$y + 0.2}]
+        pin $row $net $xr $y metal2
+        incr i
+    }
+    if {[string match "*pfet*" $model]} {
+        paint nwell $left [expr {$yc - $hw - 1.1}] [expr {$last + $pitch / 2.0}] [expr {$yc + $hw + 1.1}]
+    }
+    return [expr {$last + $pitch / 2.0 + 0.3}]
+}
+
+proc lay::strapy {straps role net} {
+    foreach strap $straps {
+        if {[lindex $strap 0] eq $role && [lindex $strap 1] eq $net} { return [lindex $strap 2] }
+    }
+    error "no $role strap for $net"
+}
+
+# Via stack from a contact bar at height y to a strap at ystrap, metal3 leaving up (1) or down (-1).
+proc lay::stack {x y direction ystrap} {
+    set y1 [expr {$y - $direction * 0.3}]
+    set y2 [expr {$y + $direction * 0.3}]
+    via1 $x $y1
+    paint metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via2 $x $y2
+    paint metal3 [expr {$x - 0.2}] $y2 [expr {$x + 0.2}] $ystrap
+    via2 $x $ystrap
+}
+
+# Strap count above and below a matched group.
+proc lay::ccstraps {pattern} {
+    set above {}
+    set below {}
+    foreach name $pattern {
+        if {$name eq "-"} continue
+        lassign [device $name] nodes
+        lassign $nodes drain gate source body
+        foreach key [list "s $source" "g $gate"] { if {[lsearch -exact $above $key] < 0} { lappend above $key } }
+        foreach key [list "b $body" "d $drain"] { if {[lsearch -exact $below $key] < 0} { lappend below $key } }
+    }
+    return [list [llength $above] [llength $below]]
 }
 
 # MIM CAPACITOR
@@ -303,18 +616,25 @@ proc lay::mim {row name x0 yc} {
 
 # Half the height of a row entry (res, fet or mim), from its centre line.
 proc lay::height {kind name} {
+    if {$kind eq "cc"} {
+        lassign [device [lsearch -inline -not -exact $name -]] nodes model params
+        set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+        lassign [ccstraps $name] above below
+        return [expr {[dict get $params w] / $nf / 2.0 + 1.0 + 0.8 * max($above, $below)}]
+    }
     lassign [device $name] nodes model params
+    set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
     switch $kind {
-        res { return 7.3 }
-        fet { return [expr {[dict get $params w] / 2.0 + 2.6}] }
+        res - units { return [expr {[dict get $params l] / 2.0 + 3.05}] }
+        fet { return [expr {[dict get $params w] / $nf / 2.0 + ([isolated $name] ? 3.5 : 2.6)}] }
         mim { return [expr {[dict get $params l] / 2.0 + 0.5}] }
     }
     error "unknown row entry $kind"
 }
 
 # ROW
-# Draws the entries of a row ({res names}, {fet names ...}, {mim names ...}) left to right from
-# x = 0 with their centre lines on one height. Returns the names drawn and the top edge.
+# Draws the entries of a row ({res names}, {units names}, {fet names ...}, {cc patterns ...},
+# {mim names ...}) left to right from x = 0 with their centre lines on one height. Returns the names drawn and the top edge.
 proc lay::row {index row ybottom dummynet} {
     set half 0.0
     foreach {kind names} $row {
@@ -331,10 +651,22 @@ proc lay::row {index row ybottom dummynet} {
                 set x [expr {[resrow $index $names $x $yc $dummynet] + 3.0}]
                 lappend drawn {*}$names
             }
+            units {
+                set x [expr {[resunits $index $names $x $yc $dummynet] + 3.0}]
+                lappend drawn {*}$names
+            }
             fet {
                 foreach name $names {
                     set x [expr {[fetgroup $index $name $x $yc] + 2.0}]
                     lappend drawn $name
+                }
+            }
+            cc {
+                foreach pattern $names {
+                    set x [expr {[ccgroup $index $pattern $x $yc] + 2.0}]
+                    foreach name $pattern {
+                        if {$name ne "-" && [lsearch -exact $drawn $name] < 0} { lappend drawn $name }
+                    }
                 }
             }
             mim {
@@ -357,12 +689,15 @@ proc lay::internal {net} {
 # The nets that a row brings to its channel, from the netlist.
 proc lay::rownets {row dummynet} {
     set nets {}
+    variable wellnet
     foreach {kind names} $row {
+        if {$kind eq "cc"} { set names [lsearch -all -inline -not -exact [concat {*}$names] -] }
         foreach name $names {
             lassign [device $name] nodes
             switch $kind {
-                res { set nodes [concat [lrange $nodes 0 1] $dummynet] }
+                res - units { set nodes [concat [lrange $nodes 0 1] $dummynet] }
                 mim { set nodes [lrange $nodes 0 1] }
+                fet { if {[isolated $name]} { lappend nodes $wellnet } }
             }
             foreach net $nodes {
                 if {![internal $net] && [lsearch -exact $nets $net] < 0} { lappend nets $net }
