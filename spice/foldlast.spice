@@ -3,18 +3,18 @@
 * PAIR A, POSITIVE SIGN
 * Each pair sits in its own isolated p-well in deep n-well with its body on the tail, because the
 * body effect would cost up to 50 mV of tail headroom at ss and -40 C.
-xap OUTN AP tail_a tail_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ weak inversion for a low Vgs, L=0.25 for output resistance at 85 C
-xan OUTP AN tail_a tail_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ matches xap
+xap OUTN AP tail_a tail_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ weak inversion for a low Vgs, L=0.25 for output resistance at 85 C, two fingers share the drain
+xan OUTP AN tail_a tail_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ matches xap
 xat tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ four unit copies, 40 uA
 
 * PAIR B, NEGATIVE SIGN
-xbp OUTP BP tail_b tail_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ same as pair A
-xbn OUTN BN tail_b tail_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ same as pair A
+xbp OUTP BP tail_b tail_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
+xbn OUTN BN tail_b tail_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
 xbt tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ four unit copies, 40 uA
 
 * PAIR C, POSITIVE SIGN
-xcp OUTN CP tail_c tail_c sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ same as pair A
-xcn OUTP CN tail_c tail_c sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 as=11.6 ad=11.6 ps=80.58 pd=80.58   $ same as pair A
+xcp OUTN CP tail_c tail_c sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
+xcn OUTP CN tail_c tail_c sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
 xct tail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ four unit copies, 40 uA
 
 * LOADS AND BLEED SOURCES
