@@ -11,6 +11,27 @@ proc instances {device} {
     return $found
 }
 
+# Row entries for the devices of an instance (or of the top level, prefix "") that no other entry
+# names, so that a device added to the netlist is still drawn.
+proc leftovers {prefix named} {
+    set entries {}
+    foreach name $lay::order {
+        if {[lsearch -exact $named $name] >= 0} continue
+        if {$prefix eq "" ? [string first / $name] >= 0 : ![string match $prefix/* $name]} continue
+        lassign [lay::device $name] nodes model
+        if {[string match *fet* $model]} {
+            lappend entries fet [list $name]
+        } elseif {[string match *res* $model]} {
+            lappend entries units [list $name]
+        } elseif {[string match *cap* $model]} {
+            lappend entries mim [list $name]
+        } else {
+            error "$name has a model ($model) that no row entry draws"
+        }
+    }
+    return $entries
+}
+
 proc units {name} {
     lassign [lay::device $name] nodes model params
     set nf [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
@@ -32,38 +53,54 @@ proc pairpattern {a b} {
 }
 
 # FLOORPLAN
-# Bottom to top: the preamplifier loads, degeneration and tails
-# then the preamplifier input quads, the folding tails and degeneration, the folding pairs, the
-# folder loads, ring and bias, the bleeds, and the switched followers in two rows of nine.
+# Bottom to top, each row with a channel of its own above it: the preamplifier loads, degeneration
+# and tails, the preamplifier input quads, the folding tails and degeneration, the folding pairs,
+# the folder loads, ring and bias, the bleeds, and the switched followers in two rows of nine.
+# Rows of one kind keep the folder outputs, which every folding pair, load, bleed, ring tap and
+# follower shares, on tracks far shorter than columns of one preamplifier and its folding pair do.
 # Every preamplifier quad nests the pair xinn, xrefn in the middle of the pair xinp, xrefp, both
 # in ABBA blocks, so the four devices share one centroid.
 proc floorplan {} {
-    set preamps [instances xinp]
-    set folds [instances xleft]
-    set followers [instances xfollow]
-
     set loads {}
     set degeneration {}
     set tails {}
     set quads {}
-    foreach p $preamps {
+    set extra {}
+    foreach p [instances xinp] {
         lappend loads $p/xloadp $p/xloadn
         lappend degeneration $p/xdegp $p/xdegn
-        lappend tails [list - $p/xtailinp $p/xtailrefp $p/xtailinn $p/xtailrefn -]
+        set tail [list - $p/xtailinp $p/xtailrefp $p/xtailinn $p/xtailrefn -]
+        lappend tails $tail
         set outer [pairpattern $p/xinp $p/xrefp]
         set half [expr {[llength $outer] / 2}]
-        lappend quads [concat - [lrange $outer 0 [expr {$half - 1}]] [pairpattern $p/xinn $p/xrefn] \
+        set quad [concat - [lrange $outer 0 [expr {$half - 1}]] [pairpattern $p/xinn $p/xrefn] \
             [lrange $outer $half end] -]
+        lappend quads $quad
+        lappend extra {*}[leftovers $p [concat $p/xloadp $p/xloadn $p/xdegp $p/xdegn $tail $quad]]
     }
 
     set foldtails {}
     set folddegeneration {}
     set pairs {}
-    foreach f $folds {
-        lappend foldtails [concat - [pairpattern $f/xtailleft $f/xtailright] -]
+    set isolated {}
+    foreach f [instances xleft] {
+        set tail [concat - [pairpattern $f/xtailleft $f/xtailright] -]
+        lappend foldtails $tail
         lappend folddegeneration $f/xdeg
-        lappend pairs [concat - [pairpattern $f/xleft $f/xright] -]
+
+        # A pair with its bodies on its sources needs two isolated wells, which cannot interleave.
+        if {[lay::isolated $f/xleft]} {
+            set pair [list $f/xleft $f/xright]
+            lappend isolated {*}$pair
+        } else {
+            set pair [concat - [pairpattern $f/xleft $f/xright] -]
+            lappend pairs $pair
+        }
+        lappend extra {*}[leftovers $f [concat $pair $f/xdeg $tail]]
     }
+    set pairrow {}
+    if {[llength $pairs] > 0} { lappend pairrow cc $pairs }
+    if {[llength $isolated] > 0} { lappend pairrow fet $isolated }
 
     set folderloads {}
     set bleeds {}
@@ -75,22 +112,23 @@ proc floorplan {} {
         if {[string match xring* $name]} { lappend ring $name }
     }
 
+    set followers [instances xfollow]
     set followrows {{} {}}
     set i 0
     foreach f $followers {
         set r [expr {$i < ([llength $followers] + 1) / 2 ? 0 : 1}]
+        set named [list $f/xpass $f/xclamp $f/xstop $f/xsink $f/xhold $f/xfollow]
         lset followrows $r [concat [lindex $followrows $r] \
-            [list fet [list $f/xpass $f/xclamp $f/xstop $f/xsink] mim [list $f/xhold] fet [list $f/xfollow]]]
+            [list fet [lrange $named 0 3] mim [list $f/xhold] fet [list $f/xfollow]] [leftovers $f $named]]
         incr i
     }
 
     return [list \
         [list units $loads units $degeneration cc $tails] \
         [list cc $quads] \
-        [list cc $foldtails units $folddegeneration] \
-        [list cc $pairs] \
-        [list units $folderloads res $ring \
-              fet {xfoldsink xfoldmirror xfoldsource xfolddiode xfollowsource xfollowdiode} mim {xfollowhold}] \
+        [concat [list cc $foldtails units $folddegeneration] $extra] \
+        $pairrow \
+        [concat [list units $folderloads res $ring] [leftovers "" [concat $folderloads $ring $bleeds]]] \
         [list fet $bleeds] \
         [lindex $followrows 0] \
         [lindex $followrows 1]]
@@ -98,7 +136,7 @@ proc floorplan {} {
 
 proc draw {root} {
     lay::read_flat [file join $root build lvs stage0.spice] stage0
-    set rows [floorplan]
+
     file mkdir [file join $root build layout]
     cd [file join $root build layout]
 
@@ -115,7 +153,7 @@ proc draw {root} {
     set drawn {}
     set ybottom 0.0
     set index 0
-    foreach row $rows {
+    foreach row [floorplan] {
         lassign [lay::row $index $row $ybottom VSS] names ytop
         lappend drawn {*}$names
         set ybase [expr {$ytop + 0.2}]
@@ -132,7 +170,7 @@ proc draw {root} {
     if {[llength $drawn] != [array size lay::netlist]} { error "a device is placed twice" }
 
     # TRUNKS AND LABELS
-    lay::trunks -3.0 {}
+    lay::trunks -3.0 {} 1
 
     select top cell
     lassign [box values] x1 y1 x2 y2
