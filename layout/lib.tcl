@@ -10,13 +10,9 @@ namespace eval lay {
     array set netlist {}
     variable ports {}
     variable order {}       ;# device names in netlist order
-    variable groups         ;# first device of a matched group -> {x0 first-unit-edge right}
-    array set groups {}
     variable riseup 1       ;# 1 when the row being drawn lies below its channel
     variable substrate VSS  ;# body net of devices outside deep n-well
     variable wellnet VDD    ;# net of the n-well ring around a deep n-well
-    variable spaced {}      ;# patterns of nets whose tracks and trunks keep free lanes each side
-    variable lanes 1        ;# free lanes on each side of such a net
 }
 
 # Coordinates are in um. Magic's internal unit is 5 nm.
@@ -342,7 +338,9 @@ proc lay::resrow {row names x0 yc dummynet} {
     set l [dict get $params l]
     set w [reswidth $model]
     set def [cell $model w $w l $l nx $count viagl 100 viagr 100]
-    set pitch [expr {$w + 0.48}]
+
+    # rounded, because pins on the 5 nm half grid round to either side of a float error
+    set pitch [expr {round(($w + 0.48) * 1000) / 1000.0}]
 
     # Narrow segments put the end pins 1.2 um from the first join pin, so they move outwards.
     set shift [expr {$pitch < 2.0 ? 0.2 : 0.0}]
@@ -546,9 +544,6 @@ proc lay::ccgroup {row pattern x0 yc} {
         set cx [expr {$cx + $pitch}]
     }
 
-    variable groups
-    set groups([lindex $names 0]) [list $x0 $left [expr {$last + $pitch / 2.0}]]
-
     # The ring bars under neighbouring units stop 0.05 um apart, so one bar runs under the group.
     set first [expr {$left + $pitch / 2.0}]
     paint metal1 $first [expr {$yc - $hw - $ringbottom}] $last [expr {$yc - $hw - $ringbottom + 0.23}]
@@ -641,12 +636,10 @@ proc lay::height {kind name} {
 
 # ROW
 # Draws the entries of a row ({res names}, {units names}, {fet names ...}, {cc patterns ...},
-# {mim names ...}, {at x} to skip to x) left to right from x = 0 with their centre lines on one
-# height. Returns the names drawn and the top edge.
+# {mim names ...}) left to right from x = 0 with their centre lines on one height. Returns the names drawn and the top edge.
 proc lay::row {index row ybottom dummynet} {
     set half 0.0
     foreach {kind names} $row {
-        if {$kind eq "at"} continue
         foreach name $names {
             set half [expr {max($half, [height $kind $name])}]
         }
@@ -656,9 +649,6 @@ proc lay::row {index row ybottom dummynet} {
     set drawn {}
     foreach {kind names} $row {
         switch $kind {
-            at {
-                set x [expr {max($x, $names)}]
-            }
             res {
                 set x [expr {[resrow $index $names $x $yc $dummynet] + 3.0}]
                 lappend drawn {*}$names
@@ -703,7 +693,6 @@ proc lay::rownets {row dummynet} {
     set nets {}
     variable wellnet
     foreach {kind names} $row {
-        if {$kind eq "at"} continue
         if {$kind eq "cc"} { set names [lsearch -all -inline -not -exact [concat {*}$names] -] }
         foreach name $names {
             lassign [device $name] nodes
@@ -720,18 +709,7 @@ proc lay::rownets {row dummynet} {
     return $nets
 }
 
-proc lay::channelheight {nets} {
-    variable lanes
-    set slots [llength $nets]
-    foreach net $nets { if {[isspaced $net]} { incr slots [expr {2 * $lanes}] } }
-    return [expr {$slots * 0.7 + 0.3}]
-}
-
-proc lay::isspaced {net} {
-    variable spaced
-    foreach pattern $spaced { if {[string match $pattern $net]} { return 1 } }
-    return 0
-}
+proc lay::channelheight {nets} { return [expr {[llength $nets] * 0.7 + 0.3}] }
 
 # Track order in a channel. A riser from below and one from above at the same place must not
 # meet, so the net coming from below takes the lower track. The order is otherwise alphabetical.
@@ -780,13 +758,8 @@ proc lay::channel {rows ybase nets} {
     variable tracks
     variable channels
     set nets [trackorder $rows $ybase [lsort -dictionary $nets]]
-    variable lanes
-    set slot 0
     foreach net $nets {
-        set wide [expr {[isspaced $net] * $lanes}]
-        incr slot $wide
-        set y [expr {$ybase + 0.5 + $slot * 0.7}]
-        incr slot [expr {1 + $wide}]
+        set y [expr {$ybase + 0.5 + [lsearch -exact $nets $net] * 0.7}]
         set xmin 1e9
         set xmax -1e9
         foreach p $pins {
@@ -826,7 +799,6 @@ proc lay::channel {rows ybase nets} {
 # joins their tracks. The label sits on the trunk. With local set, a port in one channel keeps its
 # track alone and is labelled on it.
 proc lay::trunks {x0 labelled {local 0}} {
-    variable lanes
     variable tracks
     variable channels
     variable ports
@@ -834,7 +806,7 @@ proc lay::trunks {x0 labelled {local 0}} {
     foreach net [lsort -dictionary [array names tracks]] {
         set isport [expr {[lsearch -exact $ports $net] >= 0}]
         set isprobe [expr {[lsearch -exact $labelled $net] >= 0}]
-        if {$channels($net) < 2 && (($local && !$isprobe) || (!$isport && !$isprobe))} {
+        if {$channels($net) < 2 && !$isprobe && ($local || !$isport)} {
             foreach t $tracks($net) {
                 lassign $t y x1 x2
                 paint metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
@@ -847,10 +819,8 @@ proc lay::trunks {x0 labelled {local 0}} {
             }
             continue
         }
-        set wide [expr {[isspaced $net] * $lanes}]
-        incr index $wide
         set xt [expr {$x0 - $index * 0.9}]
-        incr index [expr {1 + $wide}]
+        incr index
         set ylow 1e9
         set yhigh -1e9
         foreach t $tracks($net) {
