@@ -58,6 +58,7 @@ xb0 vdd 0 f2p f2n strobe q5 qb5 strongarm
 
 .control
 set num_threads=1
+
 * TAIL HEADROOM
 * Vds over Vdsat of every preamplifier and folding-pair tail with x at -0.5 V and +0.5 V.
 save v(xstage0.xprem1.sinp) @m.xstage0.xprem1.xtailinp.msky130_fd_pr__nfet_01v8[vdsat]

@@ -2,18 +2,20 @@
 
 * INPUT PAIRS
 * Each preamplifier compares through four input devices, so their threshold mismatch enters four times.
-xinp OUTN INP sinp VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ four times the area of 20/0.5 at the same W/L halves the threshold term, Vgs 20 mV lower
-xrefp OUTP REFP srefp VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ matches xinp
-xinn OUTP INN sinn VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ matches xinp
-xrefn OUTN REFN srefn VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16   $ matches xinp
+* Twice the area of 20/0.5 at the same W/L. Four times the area (40/1) halved this term but loaded the
+* T/H outputs and ladder taps enough to double the rms code error of sine64.
+xinp OUTN INP sinp VSS sky130_fd_pr__nfet_01v8 w=28 l=0.7 nf=4 as=6.09 ad=4.06 ps=43.74 pd=29.16   $ gm/Id near 20 at 14 uA
+xrefp OUTP REFP srefp VSS sky130_fd_pr__nfet_01v8 w=28 l=0.7 nf=4 as=6.09 ad=4.06 ps=43.74 pd=29.16   $ matches xinp
+xinn OUTP INN sinn VSS sky130_fd_pr__nfet_01v8 w=28 l=0.7 nf=4 as=6.09 ad=4.06 ps=43.74 pd=29.16   $ matches xinp
+xrefn OUTN REFN srefn VSS sky130_fd_pr__nfet_01v8 w=28 l=0.7 nf=4 as=6.09 ad=4.06 ps=43.74 pd=29.16   $ matches xinp
 
 * DEGENERATION
-xdegp sinp srefp VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ 3.4 kohm holds the gain near 2.6 with the larger pairs, linear past 170 mV of x
-xdegn sinn srefn VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xdegp
+xdegp sinp srefp VSS sky130_fd_pr__res_high_po_0p69 l=5.9   $ 3.3 kohm holds the gain near 2.6 with the larger pairs, linear past 170 mV of x
+xdegn sinn srefn VSS sky130_fd_pr__res_high_po_0p69 l=5.9   $ matches xdegp
 
 * SPLIT TAILS
-* A tail difference needs half of it through the degeneration, an offset of half the difference times 3.4 kohm.
-xtailinp sinp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ 14 uA as the 1.5-unit 6/1 copy at tt, 2.8 times its area; Vdsat 22 mV higher
+* A tail difference needs half of it through the degeneration, an offset of half the difference times 3.3 kohm.
+xtailinp sinp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ 14 uA as the 6/1 copy of release 0.1 at tt, 2.8 times its area; Vdsat 22 mV higher
 xtailrefp srefp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
 xtailinn sinn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
 xtailrefn srefn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
