@@ -160,7 +160,7 @@ Results after the resizing, each from its own run:
      - 1 LSB (rms 0.40 LSB, SNDR 37.8 dB, SFDR 45.9 dB), 10.6 mW
      - ``signoff sim signoff/docfin.toml sine64 --corner tt -j 2``
    * - Stage 0 gain at midscale, tt, slow, fast
-     - 2.57, 2.41, 2.35
+     - 2.61, 2.45, 2.39
      - mismatch_stage0 without samples, figure stage0_gain
    * - Least tail Vds over Vdsat, x at ±0.5 V
      - 45.6 mV at tt, 185 mV at slow
