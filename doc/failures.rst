@@ -92,3 +92,63 @@ Trim ramps shifted by the staircase breakpoints
 -----------------------------------------------
 
 The staircase source was written into the deck before the ramps, and its corners set breakpoints in the track-mode ramps. The transition found by the ramps moved by 0.02 LSB and the ramp lag from 0.30 to 0.20 mV when the staircase changed. The staircase source now holds a constant until it is written in before each clocked run.
+
+Stage 1 tails in triode at slow
+-------------------------------
+
+At slow the stage 0 held outputs sat at 0.53 V, because the follower Vgs was 0.77 V with its body effect under a 1.34 V folder common mode. The stage 1 tails then sat at 33 to 48 mV against a 90 mV saturation voltage, stage 1 swung 32 mV, stages 2 and 3 were dead and the last digit froze, which gave 5 LSB on sine64. The followers (12/0.15 um) and the fold pairs now have their bodies tied to their sources in isolated p-wells, and the stage 0 bleeds carry 5 uA more a side. The held common mode at slow is 0.77 V and the least tail headroom of stages 1 to 3 is 107 mV.
+
+Widening alone barely moved the follower
+----------------------------------------
+
+In weak inversion, doubling a device moves its Vgs by only n Ut ln 2, about 18 mV at -40 C. A follower of 8 um with pairs of 16 um still left -14 mV of tail headroom at slow. The common mode and the body ties did most of the work.
+
+Fourteen bleed units starved the fast corner
+--------------------------------------------
+
+Fourteen stage 0 bleed units a side gave 77 mV of headroom at slow, but at fast they put the bleeds 24 mV into triode at the fold peaks, cut the stage 0 gain from 2.56 to 2.29 and gave 2 LSB on sine64 at fast. Thirteen and a half units, with the body-tied pairs making up the headroom, hold both corners.
+
+Narrow bleed fingers carried more current
+-----------------------------------------
+
+A half bleed unit drawn as 8 um on two 4 um fingers carried more than half the current of the 16 um unit on 8 um fingers (the pfet's narrow-width effect), and the folder common mode came out 50 mV high. Every bleed finger is now 8 um wide.
+
+Short fold pairs lost their gain when hot
+-----------------------------------------
+
+With pairs of L = 0.15 um, the gain products of stages 0 to 2 and 0 to 3 at fast fell to 0.40 and 0.05 of their window minima, because the output resistance of the pairs collapses at 85 C. At L = 0.25 um each fold stage gains about 3.3 at fast.
+
+Wide fold pairs slowed the folders
+----------------------------------
+
+Single-finger 40 um pairs added drain junction to every folder output, and the residue of the previous sample at slow was 0.263 LSB. Two fingers sharing the drain brought it to 0.228 LSB.
+
+Ideal capacitors in a drawn cell
+--------------------------------
+
+The wire-estimate capacitors of refladder were ideal elements, which LVS of the drawn cell refuses. They moved to docfin_core beside xladder, where the schematic of the converter still needs them.
+
+Old layout under the new one
+----------------------------
+
+``load refladder -force`` read the refladder.mag left in build/layout by the previous run, so each run drew over old geometry and LVS found the dummy-ladder ends open. The script now deletes the old .mag and .gds files before loading.
+
+Via cuts lost on an odd grid
+----------------------------
+
+Minimum vias whose centres fell on an odd 5 nm coordinate came out of Magic's GDS with no via1 cut, which left the dummy ladder ends off their resistor heads. Via centres are now snapped to a 10 nm grid.
+
+Small gate contacts and metal3 pieces
+-------------------------------------
+
+The unused bottom gate contact of each nf=1 transistor is 0.29 by 0.23 um of metal1, under the 0.083 um2 minimum (met1.6), and single-track trunks and short risers were under the 0.24 um2 metal3 minimum (m3.6). The script lengthens each gate contact by 0.35 um and gives trunks and risers a minimum length.
+
+Crossing risers in a shared channel
+-----------------------------------
+
+Once two rows shared a routing channel, risers at the same x from the rows above and below touched and shorted VDD, VSS, VREFP, VBN and VBP. The tracks are ordered so that the net coming from below always takes the lower track, and a cycle in that order stops the script with an error.
+
+Paint in batch Magic
+--------------------
+
+``::paint`` fails without a message in Magic's batch mode, so the layout library calls ``magic::paint``.
