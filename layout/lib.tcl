@@ -796,9 +796,8 @@ proc lay::channel {rows ybase nets} {
 
 # TRUNKS
 # Nets in more than one channel, and ports and probed nets, get a metal3 trunk left of x0 that
-# joins their tracks. The label sits on the trunk. With local set, a port in one channel keeps its
-# track alone and is labelled on it.
-proc lay::trunks {x0 labelled {local 0}} {
+# joins their tracks. The label sits on the trunk.
+proc lay::trunks {x0 labelled} {
     variable tracks
     variable channels
     variable ports
@@ -806,16 +805,10 @@ proc lay::trunks {x0 labelled {local 0}} {
     foreach net [lsort -dictionary [array names tracks]] {
         set isport [expr {[lsearch -exact $ports $net] >= 0}]
         set isprobe [expr {[lsearch -exact $labelled $net] >= 0}]
-        if {$channels($net) < 2 && !$isprobe && ($local || !$isport)} {
+        if {$channels($net) < 2 && !$isport && !$isprobe} {
             foreach t $tracks($net) {
                 lassign $t y x1 x2
                 paint metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-            }
-            if {$isport} {
-                lassign [lindex $tracks($net) 0] y x1
-                box values [u [expr {$x1 - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x1 + 0.2}]] [u [expr {$y + 0.2}]]
-                label $net c metal2
-                port make [expr {[lsearch -exact $ports $net] + 1}]
             }
             continue
         }

@@ -136,7 +136,6 @@ proc floorplan {} {
 
 proc draw {root} {
     lay::read_flat [file join $root build lvs stage0.spice] stage0
-
     file mkdir [file join $root build layout]
     cd [file join $root build layout]
 
@@ -170,7 +169,8 @@ proc draw {root} {
     if {[llength $drawn] != [array size lay::netlist]} { error "a device is placed twice" }
 
     # TRUNKS AND LABELS
-    lay::trunks -3.0 {} 1
+    # Every port gets a trunk, so every label sits at the left edge of the cell.
+    lay::trunks -3.0 {}
 
     select top cell
     lassign [box values] x1 y1 x2 y2
