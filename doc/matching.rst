@@ -177,3 +177,8 @@ Tail headroom
 -------------
 
 mismatch_stage0 also takes the operating point at x = -0.5 V and +0.5 V and prints the least Vds - Vdsat of every preamplifier and folding-pair tail (tail_margin_mv). The over-range preamplifiers at the ends of the range set it. It is 185 mV at slow and 45.6 mV at tt (39.4 mV in the worst of 30 samples), but -82 mV at fast, where the T/H follower Vsg is lowest. At release 0.1 sizes the same figures were 192 mV, 58.3 mV and -65 mV, so the tails of the end preamplifiers leave saturation at fast with either sizing, and the longer preamplifier tails cost about 13 mV at tt.
+
+Settling
+--------
+
+The larger preamplifier and folding-pair gates slow stage 0. The residue bench (``signoff sim signoff/docfin.toml residue --corner tt -j 1``) gives 0.42 LSB (stage 0 alone 0.29 LSB) against the 0.25 LSB of row settling_residue, where the release 0.1 stage 0 and T/H gave 0.11 LSB (stage 0 0.02 LSB) on a copy of the same working tree. On further copies, preamplifier inputs of 20/0.5 µm with the rest resized gave 0.14 LSB but 3.04 mV of offset, and the release 0.1 folding pairs and tails with the rest resized gave 0.28 LSB. Matching and settling therefore conflict at the preamplifier inputs and the folding pairs, and the offset row cannot be met with the release 0.1 gate sizes. Faster T/H outputs, ladder taps and preamplifier outputs are needed before these devices can stay at their present sizes. This is open.
