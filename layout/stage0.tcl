@@ -57,7 +57,8 @@ proc pairpattern {a b} {
 # and tails, the preamplifier input quads, the folding tails and degeneration, the folding pairs,
 # the folder loads, ring and bias, the bleeds, and the switched followers in two rows of nine.
 # Rows of one kind keep the folder outputs, which every folding pair, load, bleed, ring tap and
-# follower shares, on tracks far shorter than columns of one preamplifier and its folding pair do.
+# follower shares, shorter than columns of one preamplifier and its folding pair, which tripled
+# the stage 0 residue of the extracted cell.
 # Every preamplifier quad nests the pair xinn, xrefn in the middle of the pair xinp, xrefp, both
 # in ABBA blocks, so the four devices share one centroid.
 proc floorplan {} {
