@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before any circuit was drawn, the plan was worked through against the specification alone, case by case, for faults that could be shown. A second pass over the plan added four cases (R2.1 to R2.4). Each finding below changed the plan or the design, and each names the bench or test that covers it. The figures of those benches are in the README results table, with the run that made them.
+Before any circuit was drawn, the plan was worked through against the specification alone, case by case, for faults that could be shown. A second pass over the plan added four cases (R2.1 to R2.4), and a review of the first transistor release added nine (R3.1 to R3.9). Each finding below changed the plan or the design, and each names the bench or test that covers it. The figures of those benches are in the README results table, with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,53 @@ Before any circuit was drawn, the plan was worked through against the specificat
      - breaks midscale_after_trim
      - The midscale transition is the 40 to 41 transition, and its ideal place is +LSB/2 (+6.17 mV). midscale_trim aims there and reports its error against it.
      - midscale_trim, trim tests
+   * - R3.1
+     - The kit scales mismatch by 1/sqrt(w l mult), and every arrayed device had m without mult, so the 32-unit T/H followers, the replica followers, bleeds and tails drew the mismatch of one unit. stage0_offset gave 8.8 mV sigma against 3 mV.
+     - breaks stage0_offset_sigma
+     - mult equal to m on every arrayed device. The same bench then gave 3.93 mV with nothing else changed.
+     - mismatch_arrays (m=32 mult=32 against 32 instances and against m=32 alone, in doc/matching.rst), stage0_offset
+   * - R3.2
+     - Drawn correctly, the stage 0 offset was still about 4 mV, led by the ladder's contact heads (221 of each 555 ohm half segment), the preamplifier input devices and the folding tails.
+     - breaks stage0_offset_sigma
+     - A matching budget in doc/matching.rst, each term from its own mismatch run. Ladder half segments on res_high_po_5p73 of 8.5 um, larger preamplifier pairs, tails and loads, folding tails of 12/3 um units on their own diode, 64-unit T/H followers.
+     - mismatch_ladder (ladder_divider_sigma), mismatch_stage0 (the terms), stage0_offset
+   * - R3.3
+     - At slow the stage 0 held outputs sat at 0.53 V, the stage 1 tails went into triode, stages 2 and 3 did not fold and sine64 erred by 5 LSB.
+     - breaks sine64_error at slow
+     - Body-tied lvt followers (12/0.15 um) and fold pairs (40/0.25 um on two fingers, body on the tail) in isolated p-wells, and stage 0 bleeds at 135 of 150 uA. The held common mode at slow is 0.77 V.
+     - fold_tail_headroom at every corner (stage_gains), sine64 at slow
+   * - R3.4
+     - The constant-gm bias holds gm R but the swing follows the bias current times res_high_po, which moves about 19 % either way, so the gain window moves while the gains stay.
+     - risk to sine64 at a corner
+     - The fold stages now hold their gain within about 11 % over the corners. Stage 0's gain is a resistor ratio while its swing is not, and the gain rows stay open until stage 0's gain follows its swing (listed in signoff/pending).
+     - stage_gains at every corner
+   * - R3.5
+     - A stage that does not settle carries part of the previous sample into the next, which no sine bench separates from other errors.
+     - breaks the near-Nyquist rows
+     - The residue bench steps the input by about full scale between consecutive samples and refers each stage's memory to the input through the local slope. The larger preamplifier pairs of R3.2 slow stage 0 at slow, and the row stays open (listed in signoff/pending).
+     - residue (settling_residue, every corner)
+   * - R3.6
+     - The ladder current loops closed inside refladder, so once it is drawn no bench can cut them for the locked phase margin row.
+     - stability row cannot be measured
+     - Each loop leaves refladder between an A pin (follower drain and MIM) and a B pin (mirror gates), joined in docfin_core and every bench. ladder_loop breaks each pair by double injection.
+     - ladder_loop (ladder_loop_stability) on the schematic, and on the extracted refladder in signoff/refladder.toml
+   * - R3.7
+     - The trim search spent 162 CPU-minutes in clocked staircases of 30 levels, and CI took 57 minutes.
+     - CI over its 30-minute aim
+     - Staircases of 12 and then 10 levels 0.1 LSB apart behind three warm-up samples, at most three a run, a 100 ps step limit, and the crossed-fold fault aimed at stage_gains instead of sine64.
+     - each bench's CPU time in the README
+   * - R3.8
+     - The stage 0 crossings plot showed a mismatch sample as if it were the design's crossings.
+     - misleads the reader
+     - The plot reads the nominal stage0_crossings run, which also holds the in-range crossings to the 0.2 LSB of the budget at every corner.
+     - stage0_crossings (stage0_crossing_shift)
+   * - R3.9
+     - The decks named the kit by an absolute path, so a deck run by hand on another machine did not find it.
+     - breaks a hand run
+     - Every deck loads the kit through $PDK_ROOT.
+     - every bench run by hand
+   * - L1
+     - The wire-estimate capacitors inside refladder and stage0 are ideal elements, which LVS of a drawn cell refuses, and drawn wiring can cost the ladder loops their margin.
+     - breaks LVS and the loop row after drawing
+     - The ladder tap estimates sit in docfin_core beside xladder, and stage 0 is compared against a netlist written without its estimates. Each drawn cell has its own analog configuration that simulates a row on its extraction.
+     - signoff/refladder.toml (DRC, LVS, ladder_loop on the extracted cell), signoff/stage0.toml

@@ -45,8 +45,8 @@ def crossings(folder, label, out):
     figure, axis = plt.subplots(figsize=(6.4, 2.6))
     axis.bar(ks, errors, color=["0.6" if k not in stage0_sweep.IN_RANGE else "C0" for k in ks])
     axis.set_xlabel("preamplifier k (grey: over-range)")
-    axis.set_ylabel("crossing error, mV")
-    axis.set_title(f"stage 0 crossings against (k-4) 111.1 mV + 2.06 mV, tt, nominal without mismatch ({label})", fontsize=8)
+    axis.set_ylabel("error from (k-4) 111.1 + 2.06 mV", fontsize=8)
+    axis.set_title(f"stage 0 crossings at tt, nominal without mismatch ({label})", fontsize=8)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
