@@ -121,4 +121,9 @@ Before any circuit was drawn, the plan was worked through against the specificat
      - The wire-estimate capacitors inside refladder and stage0 are ideal elements, which LVS of a drawn cell refuses, and drawn wiring can cost the ladder loops their margin.
      - breaks LVS and the loop row after drawing
      - The ladder tap estimates sit in docfin_core beside xladder, and stage 0 is compared against a netlist written without its estimates. Each drawn cell has its own analog configuration that simulates a row on its extraction.
-     - signoff/refladder.toml (DRC, LVS, ladder_loop on the extracted cell), signoff/stage0.toml
+     - signoff/refladder.toml (DRC, LVS, ladder_loop on the extracted cell), signoff/stage0.toml (DRC, LVS, residue on the extracted cell)
+   * - L2
+     - The drawn stage 0 loads its preamplifier outputs and source nodes with 96 to 305 fF of wire and its folder outputs with 270 to 399 fF, against 20 fF estimated, and its extracted residue is about 3 LSB against 0.29 LSB for stage 0 on the schematic.
+     - breaks settling_residue on the drawn cell
+     - None yet. Columns of one preamplifier with its folding pair were tried and made it worse, so the floorplan or the stage 0 circuit must change (listed in signoff/pending).
+     - settling_residue in signoff/stage0.toml at every corner

@@ -152,3 +152,28 @@ Paint in batch Magic
 --------------------
 
 ``::paint`` fails without a message in Magic's batch mode, so the layout library calls ``magic::paint``.
+
+Long folding tails on the bias line lost their tracking
+-------------------------------------------------------
+
+Folding tails of L = 3 um hung straight on VBN, whose mirror unit is 4/1 um, carried 4 % less than the 12/1 um tail at fast and 6 % more at slow. At fast the bleed sources then lifted folder 1 and the stage 0 gain at midscale fell from 2.33 to 1.72. The tails now mirror a diode of their own 12/3 um unit, fed with copies of the old 12/1 um tail on VBN through a pfet mirror. A first version fed that diode from pfet units on VBP, which give 9.5 uA against 10.2 uA, so the tails ran 7 % low and folder 1 rose by 74 mV at tt.
+
+Large preamplifier pairs left stage 0 unsettled
+-----------------------------------------------
+
+Preamplifier input devices of 40/1 um halved their offset term, but sine64 at tt then had an rms code error of 0.53 LSB against 0.25 LSB, an SFDR of 37.8 dB against 45.8 dB and a fitted aperture of -160 ps, and the residue bench gave 2.97 LSB at slow. The T/H outputs, ladder taps and preamplifier outputs could not settle the larger gates in a half period. Devices of 28/0.7 um keep stage0_offset_sigma at 2.73 mV, but the residue is still 0.42 LSB at tt and 0.84 LSB at slow against 0.25 LSB. Twice the preamplifier current at half the load and degeneration, run once on a scratch copy, gave 0.49 LSB at slow, and devices of 20/0.5 um settle (0.14 LSB at tt) but miss the offset row. The residue row stays open.
+
+Drawn stage 0 settles ten times worse than its schematic
+--------------------------------------------------------
+
+The extracted stage 0 carries 96 to 305 fF of wire on the preamplifier outputs and source nodes and 270 to 399 fF on the folder outputs, against the 20 fF estimates, and its residue is about 3 LSB at every corner against 0.29 LSB for stage 0 on the schematic. With every wire capacitor deleted from the extraction the residue is 0.48 LSB, and deleting only the folder and ring wire made it worse, so the preamplifier outputs and source nodes are the suspects. Placing each preamplifier in a column with its folding pair cut those nodes to about 100 fF but raised the folder outputs to 364 to 529 fF and the residue to 7.3 LSB, so the rows of one kind were kept. The row stays open.
+
+Guard ring bars of packed units
+-------------------------------
+
+With matched units packed so that their guard rings overlap, the bottom ring bars of the kit's generator stop 0.05 um apart (met1.2). One metal1 bar now runs under the whole group.
+
+Risers crossing in the channels of stage 0
+------------------------------------------
+
+The folding tails and degeneration row shared a channel with the folding pair row, and no track order could keep their risers apart. In stage 0 every row has a channel of its own.

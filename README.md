@@ -12,27 +12,34 @@ docfin is an 81-level, 100 MS/s folding and interpolating ADC macro on SKY130 fo
                                                      -> digit alignment and decoder -> code 0..80, OVR
 ```
 
-Release 0.1 holds the whole core as first-cut transistor circuits at the typical corner, with its benches. The decoder is a Python reference (`python/docfin/decode.py`); the SystemVerilog decoder, the model, the layout and the corners come in later releases (see `signoff/pending`).
+Release 0.1 held the whole core as first-cut transistor circuits at the typical corner. Release 0.2, in progress, takes it over the slow and fast corners and the mismatch runs and draws stage 0 and its ladders. The decoder is still a Python reference (`python/docfin/decode.py`); the SystemVerilog decoder, the model and the datasheet come in release 0.3 (see `signoff/pending`).
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) in the `signoff run` of commit 47c6ec6 on a clean clone, at tt (1.8 V, 27 C) unless a corner is named. Rows marked open are on the pending list in `signoff/pending` with their reasons.
+The figures come from the schematic in the `signoff run signoff/docfin.toml` of commit ca258a7 on a clean clone. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open are on the pending list in `signoff/pending` with their reasons.
 
-| Row | Figure | Limit | Status |
-|---|---|---|---|
-| sine64 largest code error, tt | 1 LSB (rms 0.45 LSB, fitted aperture 244 ps) | 1 LSB | met |
-| sine64 largest code error, every corner | 1 LSB at fast, 5 LSB at slow | 2 LSB | open |
-| Power, tt | 9.25 mW | 12 mW | met |
-| Bias start-up error, every corner | 0 % | 5 % | met |
-| Stage 0 offset sigma, 30 samples, tt | 8.8 mV | 3 mV | open |
-| Midscale error after trim, 5 samples a corner | 0.12 LSB at tt, 0.06 LSB at fast; slow misses | 0.5 LSB | open |
-| Code at 150 MS/s, stretch | 1 LSB (SNDR 38.0 dB, 96 samples) | 1 LSB | met |
-| Over-range at +120 % and -120 % | codes 80 and 0, flag raised | 80 and 0 | met |
-| Comparator inputs until the latches decide | 0.93 mV | 10 mV | met |
-| Lowest gain products of stage 0, stages 0 to 1, 0 to 2 and 0 to 3 | 2.62, 5.80, 11.8, 14.0 against window minima 1.98, 4.66, 15.4, 41.0 at the measured swing | window | open for stages 2 and 3 |
-| Model, agreement, decoder and flow rows | not built yet | | open |
+| Row | tt | slow | fast | Limit | Status |
+|---|---|---|---|---|---|
+| sine64 largest code error | 1 LSB | 1 LSB | 1 LSB | 1 LSB at tt, 2 LSB at every corner | met |
+| sine64 rms error, SNDR | 0.40 LSB, 37.8 dB | 0.41 LSB, 38.0 dB | 0.38 LSB, 38.3 dB | | |
+| Power while converting sine64 | 10.6 mW | 7.2 mW | 15.3 mW | 12 mW at tt | met |
+| Bias start-up error | 0 % | 0.01 % | 0 % | 5 % | met |
+| Ladder loop phase margin, worse loop | 80.7 deg | 78.7 deg | 82.7 deg | 45 deg | met |
+| Stage 0 offset sigma, 30 samples | 2.73 mV | | | 3 mV | met on the schematic |
+| Ladder divider offset sigma, 30 samples | 0.27 mV | | | 0.8 mV (project) | met |
+| Midscale error after trim, 5 samples a corner | 0.1 LSB | 0 LSB | 0.1 LSB | 0.5 LSB | met |
+| Midscale error before trim, 5 samples a corner | -0.31 to 0.42 LSB | -0.39 to 0.34 LSB | -0.31 to 0.50 LSB | reported | |
+| Code at 150 MS/s (stretch) | 1 LSB (SNDR 35.0 dB) | | | 1 LSB | met |
+| Over-range at +120 % and -120 % | 80 and 0, flag raised | same | same | 80 and 0 | met |
+| Fold-stage tail headroom over Vdsat | 208 mV | 108 mV | 296 mV | 50 mV (project) | met |
+| Residue of the previous sample | 0.42 LSB | 0.84 LSB | 0.14 LSB | 0.25 LSB (project) | open |
+| Stage 0 in-range crossing shift | 1.8 mV | 3.5 mV | 4.2 mV | 2.5 mV (project) | open |
+| Comparator inputs until the latches decide | 3.1 mV | 3.2 mV | 12.0 mV | 10 mV (project) | open |
+| Gain products over window minima, stages 0 to 3 | 1.33, 1.36, 1.20, 1.41 | 1.49, 1.52, 1.35, 1.47 | 1.03, 1.11, 0.91, 1.00 | at least 1 (project) | open at fast |
+| Gain products over window maxima, stages 0 to 2 | 0.90, 1.05, 1.12 | 1.01, 1.16, 1.27 | 0.71, 0.88, 0.85 | at most 1 (project) | open at tt and slow |
+| Model, agreement, decoder and flow rows | not built yet | | | | open |
 
-The sine64 record at tt has an SNDR of 37.2 dB and an SFDR of 45.5 dB over its 64 samples. 51 of the 64 codes equal the ideal quantizer's and the other 13 differ by one.
+The midscale error after trim is read on a clocked staircase 0.1 LSB apart, so it resolves 0.05 LSB either way. The sine64 record at tt has an SFDR of 45.9 dB and a fitted aperture delay of 120 ps. The matching budget behind the offset figure, with every term's own mismatch run, is in `doc/matching.rst`.
 
 ![sine64 at tt](doc/plots/sine64_tt.png)
 
@@ -40,16 +47,53 @@ The sine64 record at tt has an SNDR of 37.2 dB and an SFDR of 45.5 dB over its 6
 
 The plots are written by `scripts/plot_results.py` from the records of that run.
 
+### Drawn cells
+
+The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators, and each has a configuration of its own (`signoff/refladder.toml`, `signoff/stage0.toml`) that checks DRC in Magic and KLayout, LVS, and one row simulated on the extracted cell. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, its loads and degeneration resistors in matched rows, the ring as one string, and each switched follower in its own deep n-well. The figures below come from `signoff run signoff/refladder.toml` and `signoff run signoff/stage0.toml` on commit ca258a7. The converter's configuration still simulates the schematics of both cells.
+
+The extracted stage 0 carries 96 to 305 fF of wire on its preamplifier outputs and source nodes and 270 to 399 fF on its folder outputs, against the 20 fF estimates of the schematic, and it settles about ten times worse. With every wire capacitor deleted from the extraction the residue returns to 0.48 LSB, so the wiring, not a connection, is at fault.
+
+| Cell | Area | Checks | Row on the extracted cell |
+|---|---|---|---|
+| refladder | 72,257 um2 (368 by 197 um) | DRC clean, LVS matched | ladder loop phase margin 75.6, 72.7 and 77.8 deg at tt, slow and fast |
+| stage0 | 389,910 um2 (831 by 469 um) | DRC clean, LVS matched | settling residue 3.06, 2.84 and 3.47 LSB at tt, slow and fast against 0.25 LSB (open; 0.42 LSB on the schematic at tt) |
+
+![refladder layout](doc/plots/refladder_layout.png)
+
+![stage0 layout](doc/plots/stage0_layout.png)
+
+### Bench times
+
+Minutes of each bench in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, and the machine carried other work during the run, so these are upper bounds on CPU time. The whole converter configuration took 26 minutes on 8 cores.
+
+| Bench | Runs | Minutes in all | Longest run |
+|---|---|---|---|
+| ladder_loop | 3 | 0.5 | 0.3 |
+| midscale_trim | 15 | 68.8 | 8.3 |
+| mismatch_ladder | 30 | 0.3 | 0.0 |
+| overrange | 3 | 8.3 | 2.9 |
+| residue | 3 | 16.5 | 5.6 |
+| sine150 | 1 | 11.3 | 11.3 |
+| sine64 | 3 | 36.7 | 12.9 |
+| stage0_crossings | 3 | 2.3 | 0.9 |
+| stage0_offset | 30 | 20.9 | 1.1 |
+| stage_gains | 3 | 3.3 | 1.3 |
+| startup | 3 | 0.1 | 0.0 |
+| strobe_kick | 3 | 7.9 | 2.8 |
+| all | 100 | 176.9 | 12.9 |
+
 ## Set-up
 
-The machine needs ngspice 45 with libngspice, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. Both commands install the Python packages of `requirements.txt` first.
+The machine needs ngspice 45 with libngspice, Magic, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. `signoff run` prints a verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`. Both commands install the Python packages of `requirements.txt` first.
 
 ```
 make sim      # sine64 at tt: codes in build/signoff/docfin.sim.sine64/spec/sine64/tt/codes.txt
-make test     # pytest, then signoff run signoff/docfin.toml (about 40 minutes on 8 cores)
+make layout   # Magic batch runs of layout/*.tcl into build/layout
+make test     # pytest, the layout, then signoff run on every configuration in signoff/
+make crossed  # outside CI: each block's shortest bench at the crossed corners of corners/crossed.toml
 ```
 
-`make BENCH` runs one bench at tt (`make stage0_offset`, `make midscale_trim`, ...), and `CORNER=slow make BENCH` at another corner.
+`make BENCH` runs one bench at tt (`make stage0_offset`, `make midscale_trim`, ...), and `CORNER=slow make BENCH` at another corner. The layout plots are drawn by `$PYTHON_EXE scripts/plot_layout.py`, with the GDS and the PNG as its arguments.
 
 ## Ports
 
@@ -71,6 +115,8 @@ make test     # pytest, then signoff run signoff/docfin.toml (about 40 minutes o
 | benches/ | ngspice decks; `*_design.sp` are the block design benches, the rest are signoff benches |
 | python/docfin/ | decoder, measurement scripts, the trim search |
 | tests/ | pytest cases; tests/cases holds hand-written inputs, tests/faults the planted faults |
-| scripts/ | generators of the files that say they are generated |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review, design failures |
+| scripts/ | generators of the files that say they are generated, the plot scripts |
+| layout/ | Magic Tcl layout scripts, one a cell, and lib.tcl, their shared procedures |
+| corners/ | the crossed-corner configuration, run by hand outside CI |
+| signoff/ | the signoff configurations, the locked limits and the pending list |
+| doc/ | design review, design failures, matching budget |
