@@ -52,10 +52,8 @@ proc lay::via3 {x y} {
 }
 
 # NETLIST
-# Reads one .subckt into lay::netlist, so the drawing takes its nets from the schematic that LVS compares.
-proc lay::read_spice {path cell} {
-    variable netlist
-    variable ports
+# Lines of a SPICE file with comments dropped and continuation lines joined.
+proc lay::spice_lines {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
@@ -69,6 +67,14 @@ proc lay::read_spice {path cell} {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# Reads one .subckt into lay::netlist, so the drawing takes its nets from the schematic that LVS compares.
+proc lay::read_spice {path cell} {
+    variable netlist
+    variable ports
+    set lines [spice_lines $path]
     set inside 0
     foreach line $lines {
         set words [split [regsub -all {\s+} $line " "] " "]
@@ -102,19 +108,7 @@ proc lay::read_spice {path cell} {
 # nets take the instance path with slashes (xpre0/xinp, xpre0/sinp).
 proc lay::read_flat {path cell} {
     variable ports
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text "\n"] {
-        set line [string trim [lindex [split $line "\$"] 0]]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+" && [llength $lines] > 0} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
+    set lines [spice_lines $path]
     set current ""
     foreach line $lines {
         set words [split [regsub -all {\s+} $line " "] " "]

@@ -11,13 +11,12 @@ from .chain import comparator_vectors, core_text, dc_codes, instance, transition
 from .measure import CaptureError
 from .record import COLUMNS, convert
 from .session import Session, SpiceError
+from .stimulus import FIRST_EDGE, PERIOD, held_pwl
 
 LSB = 1.0 / 81
 TARGET = LSB / 2          # the 40 to 41 transition of an ideal mid-tread quantizer
 MID_CODE = 16
 PROBE_CODE = 20
-PERIOD = 10e-9
-FIRST_EDGE = 1e-9
 WARMUP = 3
 FIRST_STAIRS = 12         # the first staircase spans +-0.55 LSB around the target
 CONFIRM_STAIRS = 10       # a confirmation spans +-0.45 LSB
@@ -37,15 +36,9 @@ RAMP_LOW, RAMP_HIGH, RAMP_TIME = -0.035, 0.045, 3.2e-6
 
 
 def stair_source(count):
-    """PWL points of a staircase in volts of x: each level is set 2 ns after a sampling edge, inside the track phase."""
+    """PWL points of a staircase in volts of x, behind its warm-up samples."""
     levels = stair_levels(count)
-    held = np.concatenate([np.full(WARMUP, levels[0]), levels])
-    points = [f"0 {held[0]:.6f}"]
-    for index in range(1, len(held)):
-        start = FIRST_EDGE + (index - 1) * PERIOD + 2e-9
-        points.append(f"{start:.4e} {held[index - 1]:.6f}")
-        points.append(f"{start + 0.2e-9:.4e} {held[index]:.6f}")
-    return " ".join(points)
+    return held_pwl(np.concatenate([np.full(WARMUP, levels[0]), levels]))
 
 
 def deck(header, netlist, vdd):

@@ -8,10 +8,9 @@ import numpy as np
 
 from .kick import HOLD
 from .measure import CaptureError, load_capture, sample
+from .stimulus import FIRST_EDGE, PERIOD, held_pwl
 
 LSB = 1.0 / 81
-FIRST_EDGE = 1e-9
-PERIOD = 10e-9
 BEFORE = 0.2e-9           # read each comparator input this long before its hold edge
 WARMUP = 3
 
@@ -43,16 +42,10 @@ def levels():
 
 
 def pwl(side, sequence=None):
-    """PWL points of one input side (+1 for INP, -1 for INN) around 0.3 V; each level changes 2 ns after an edge."""
+    """PWL points of one input side (+1 for INP, -1 for INN) around 0.3 V."""
     if sequence is None:
         sequence, _ = levels()
-    volts = 0.3 + side * 0.5 * sequence * LSB
-    points = [f"0 {volts[0]:.6f}"]
-    for index in range(1, len(volts)):
-        start = FIRST_EDGE + (index - 1) * PERIOD + 2e-9
-        points.append(f"{start:.4e} {volts[index - 1]:.6f}")
-        points.append(f"{start + 0.2e-9:.4e} {volts[index]:.6f}")
-    return " ".join(points)
+    return held_pwl(0.3 + side * 0.5 * sequence * LSB)
 
 
 def stop_time():
