@@ -1,0 +1,156 @@
+Crossed corners
+===============
+
+The locked corners tt, slow and fast put process, supply, temperature and the passives at their matching ends. The crossed corners below cross them, and the shortest bench of each block was run once at each, outside CI, with ``make crossed`` (``corners/crossed.toml``). The figures come from that run on commit d58ac30, whose netlists are those of the CI run in the README, on the schematic. It took 66 CPU-minutes.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_high_supply
+     - ss
+     - 1.89 V
+     - -40 C
+     - high
+   * - slow_typical_passives
+     - ss
+     - 1.71 V
+     - -40 C
+     - typical
+   * - slow_low_passives
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - fast_low_supply
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - fast_cold
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+   * - fast_high_passives
+     - ff
+     - 1.89 V
+     - 85 C
+     - high
+   * - sf
+     - sf
+     - 1.8 V
+     - 27 C
+     - typical
+   * - fs
+     - fs
+     - 1.8 V
+     - 27 C
+     - typical
+
+Each block's bench, and the limit of the row it feeds at the locked corners:
+
+* bias: startup, bias error after a supply ramp, at most 5 %;
+* refladder: ladder_loop, phase margin of the worse loop, at least 45 degrees;
+* th and stage0: stage0_crossings, largest in-range crossing shift, at most 2.5 mV;
+* foldstage, foldlast and swfollower: stage_gains, gain products over the window minima (at least 1) and maxima (at most 1) and the least fold tail headroom (at least 50 mV);
+* clockgen and strongarm: strobe_kick, comparator input move until the latches decide, at most 10 mV;
+* the clocked chain: residue, residue of the previous sample, at most 0.25 LSB.
+
+.. list-table:: Results
+   :header-rows: 1
+
+   * - Corner
+     - Start-up
+     - Margin
+     - Crossing shift
+     - Over minima, stages 0 to 3
+     - Over maxima, stages 0 to 2
+     - Tail headroom
+     - Kick
+     - Residue
+   * - slow_high_supply
+     - 0.0002 %
+     - 78.1 deg
+     - 2.0 mV
+     - 1.47, 1.54, 1.40, 1.63
+     - 1.00, **1.18**, **1.34**
+     - 251 mV
+     - 2.6 mV
+     - **0.68 LSB**
+   * - slow_typical_passives
+     - 0.008 %
+     - 79.8 deg
+     - **3.7 mV**
+     - 1.47, 1.51, 1.35, 1.50
+     - 1.00, **1.16**, **1.27**
+     - 82 mV
+     - 3.3 mV
+     - **0.39 LSB**
+   * - slow_low_passives
+     - 0.002 %
+     - 81.1 deg
+     - **4.2 mV**
+     - 1.46, 1.50, 1.34, 1.51
+     - 0.99, **1.16**, **1.27**
+     - **48 mV**
+     - 3.2 mV
+     - 0.12 LSB
+   * - fast_low_supply
+     - 0 %
+     - 82.7 deg
+     - **6.4 mV**
+     - 1.05, 1.09, **0.77**, **0.76**
+     - 0.73, 0.87, 0.71
+     - 143 mV
+     - 2.7 mV
+     - 0.18 LSB
+   * - fast_cold
+     - 0 %
+     - 81.1 deg
+     - 2.1 mV
+     - 1.42, 1.43, 1.32, 1.58
+     - 0.97, **1.10**, **1.24**
+     - 348 mV
+     - **17.7 mV**
+     - 0.09 LSB
+   * - fast_high_passives
+     - 0 %
+     - 81.1 deg
+     - 2.2 mV
+     - 1.14, 1.19, **0.93**, **0.99**
+     - 0.78, 0.92, 0.84
+     - 393 mV
+     - **11.4 mV**
+     - **0.79 LSB**
+   * - sf
+     - 0 %
+     - 80.6 deg
+     - 1.9 mV
+     - 1.34, 1.35, 1.19, 1.41
+     - 0.91, **1.04**, **1.11**
+     - 272 mV
+     - 2.8 mV
+     - **0.41 LSB**
+   * - fs
+     - 0 %
+     - 80.7 deg
+     - 2.7 mV
+     - 1.32, 1.37, 1.20, 1.36
+     - 0.89, **1.07**, **1.13**
+     - 140 mV
+     - 2.6 mV
+     - **0.43 LSB**
+
+Figures in bold miss their limit. Start-up and the ladder loops hold everywhere, and stage 0 keeps all eleven crossings. The rows that miss here are the rows that miss at the locked corners, and each is on the pending list. Where a corner is worse than the locked ones:
+
+* at fast with low supply, the gain products of stages 0 to 2 and 0 to 3 fall to 0.77 and 0.76 of their window minima (0.91 and 1.00 at the locked fast corner), and the stage 0 crossings shift by up to 6.4 mV (4.2 mV);
+* at slow with low passives, the least fold tail headroom is 48 mV (108 mV at the locked slow corner, whose passives are high);
+* at fast and cold, the comparator kick reaches 17.7 mV (12.0 mV at the locked fast corner);
+* at fast with high passives, the residue reaches 0.79 LSB (0.84 LSB at the locked slow corner).
+
+The causes at these corners were not simulated apart, and none of the misses was mended in this run. The sine64 row was not run at the crossed corners.

@@ -16,7 +16,7 @@ Release 0.1 held the whole core as first-cut transistor circuits at the typical 
 
 ## Results
 
-The figures come from the schematic in the `signoff run signoff/docfin.toml` of commit ca258a7 on a clean clone. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open are on the pending list in `signoff/pending` with their reasons.
+The figures come from the schematic in the `.ci/run` of commit 865ed05 on a clean clone, which gave exactly the figures of the `signoff run signoff/docfin.toml` of commit ca258a7 on the same netlists. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open are on the pending list in `signoff/pending` with their reasons.
 
 | Row | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|
@@ -39,17 +39,17 @@ The figures come from the schematic in the `signoff run signoff/docfin.toml` of 
 | Gain products over window maxima, stages 0 to 2 | 0.90, 1.05, 1.12 | 1.01, 1.16, 1.27 | 0.71, 0.88, 0.85 | at most 1 (project) | open at tt and slow |
 | Model, agreement, decoder and flow rows | not built yet | | | | open |
 
-The midscale error after trim is read on a clocked staircase 0.1 LSB apart, so it resolves 0.05 LSB either way. The sine64 record at tt has an SFDR of 45.9 dB and a fitted aperture delay of 120 ps. The matching budget behind the offset figure, with every term's own mismatch run, is in `doc/matching.rst`.
+The midscale error after trim is read on a clocked staircase 0.1 LSB apart, so it resolves 0.05 LSB either way. The crossed corners (slow and fast against supply and passives, sf and fs) were run once outside CI, and their figures are in `doc/corners.rst`. The sine64 record at tt has an SFDR of 45.9 dB and a fitted aperture delay of 120 ps. The matching budget behind the offset figure, with every term's own mismatch run, is in `doc/matching.rst`.
 
 ![sine64 at tt](doc/plots/sine64_tt.png)
 
 ![stage 0 crossings](doc/plots/stage0_crossings_tt.png)
 
-The plots are written by `scripts/plot_results.py` from the records of that run.
+The plots are written by `scripts/plot_results.py` from the records of the signoff run of commit ca258a7, which their titles name.
 
 ### Drawn cells
 
-The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators, and each has a configuration of its own (`signoff/refladder.toml`, `signoff/stage0.toml`) that checks DRC in Magic and KLayout, LVS, and one row simulated on the extracted cell. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, its loads and degeneration resistors in matched rows, the ring as one string, and each switched follower in its own deep n-well. The figures below come from `signoff run signoff/refladder.toml` and `signoff run signoff/stage0.toml` on commit ca258a7. The converter's configuration still simulates the schematics of both cells.
+The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators, and each has a configuration of its own (`signoff/refladder.toml`, `signoff/stage0.toml`) that checks DRC in Magic and KLayout, LVS, and one row simulated on the extracted cell. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, its loads and degeneration resistors in matched rows, the ring as one string, and each switched follower in its own deep n-well. The figures below come from the same `.ci/run` of commit 865ed05. The converter's configuration still simulates the schematics of both cells.
 
 The extracted stage 0 carries 96 to 305 fF of wire on its preamplifier outputs and source nodes and 270 to 399 fF on its folder outputs, against the 20 fF estimates of the schematic, and it settles about ten times worse. With every wire capacitor deleted from the extraction the residue returns to 0.48 LSB, so the wiring, not a connection, is at fault.
 
@@ -64,23 +64,23 @@ The extracted stage 0 carries 96 to 305 fF of wire on its preamplifier outputs a
 
 ### Bench times
 
-Minutes of each bench in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, and the machine carried other work during the run, so these are upper bounds on CPU time. The whole converter configuration took 26 minutes on 8 cores.
+Minutes of each bench of the converter configuration in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, so these are CPU minutes. The whole `.ci/run` took 33 minutes on 8 cores (180 CPU-minutes). Its longest checks were the spec check of the converter configuration (1306 s) and that of stage0 (565 s), whose three residue runs on the extracted cell took 26 CPU-minutes (8.9 at most).
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| ladder_loop | 3 | 0.5 | 0.3 |
-| midscale_trim | 15 | 68.8 | 8.3 |
+| ladder_loop | 3 | 0.3 | 0.1 |
+| midscale_trim | 15 | 59.2 | 6.4 |
 | mismatch_ladder | 30 | 0.3 | 0.0 |
-| overrange | 3 | 8.3 | 2.9 |
-| residue | 3 | 16.5 | 5.6 |
-| sine150 | 1 | 11.3 | 11.3 |
-| sine64 | 3 | 36.7 | 12.9 |
-| stage0_crossings | 3 | 2.3 | 0.9 |
-| stage0_offset | 30 | 20.9 | 1.1 |
-| stage_gains | 3 | 3.3 | 1.3 |
-| startup | 3 | 0.1 | 0.0 |
-| strobe_kick | 3 | 7.9 | 2.8 |
-| all | 100 | 176.9 | 12.9 |
+| overrange | 3 | 8.1 | 2.9 |
+| residue | 3 | 14.8 | 5.3 |
+| sine150 | 1 | 11.0 | 11.0 |
+| sine64 | 3 | 30.0 | 10.7 |
+| stage0_crossings | 3 | 1.6 | 0.6 |
+| stage0_offset | 30 | 15.3 | 0.6 |
+| stage_gains | 3 | 2.7 | 1.0 |
+| startup | 3 | 0.0 | 0.0 |
+| strobe_kick | 3 | 6.9 | 2.6 |
+| all | 100 | 150.2 | 11.0 |
 
 ## Set-up
 
@@ -119,4 +119,4 @@ make crossed  # outside CI: each block's shortest bench at the crossed corners o
 | layout/ | Magic Tcl layout scripts, one a cell, and lib.tcl, their shared procedures |
 | corners/ | the crossed-corner configuration, run by hand outside CI |
 | signoff/ | the signoff configurations, the locked limits and the pending list |
-| doc/ | design review, design failures, matching budget |
+| doc/ | design review, design failures, matching budget, crossed corners |
