@@ -826,3 +826,14 @@ proc lay::trunks {x0 labelled} {
     }
     return $index
 }
+
+# OUTPUT
+# Writes the cell's .mag files and GDS in the current folder and prints its size.
+proc lay::write {cell devices} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    writeall force
+    gds write $cell.gds
+    puts [format "%s: %d devices, %.1f um x %.1f um" $cell $devices \
+        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}

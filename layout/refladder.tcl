@@ -66,12 +66,7 @@ proc draw {root rows probed} {
     # TRUNKS AND LABELS
     lay::trunks -3.0 $probed
 
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    writeall force
-    gds write refladder.gds
-    puts [format "refladder: %d devices, %.1f um x %.1f um" [llength $drawn] \
-        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+    lay::write refladder [llength $drawn]
 }
 
 # Magic goes on after a script error, so the error is turned into an exit code for make.

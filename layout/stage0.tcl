@@ -173,12 +173,7 @@ proc draw {root} {
     # Every port gets a trunk, so every label sits at the left edge of the cell.
     lay::trunks -3.0 {}
 
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    writeall force
-    gds write stage0.gds
-    puts [format "stage0: %d devices, %.1f um x %.1f um" [llength $drawn] \
-        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+    lay::write stage0 [llength $drawn]
 }
 
 # Magic goes on after a script error, so the error is turned into an exit code for make.
