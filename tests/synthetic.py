@@ -44,8 +44,18 @@ def write_capture(path, delay=0.0, amplitude=0.5, shifts=None, step=0.25e-9, sto
             window = np.abs(time - reads[sample, bit]) < 4e-9
             level[window] = SUPPLY * bits[sample, bit]
         columns[f"v(c{bit})"] = level
-    with open(path, "w") as stream:
-        stream.write(" ".join(COLUMNS) + "\n")
-        for row in zip(*(columns[name] for name in COLUMNS)):
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_columns(path, {name: columns[name] for name in COLUMNS})
     return edges
+
+
+def write_columns(path, columns, digits=9):
+    """An ngspice wrdata file with a header line, one column a named vector."""
+    with open(path, "w") as stream:
+        stream.write(" ".join(columns) + "\n")
+        for row in zip(*columns.values()):
+            stream.write(" ".join(f"{value:.{digits}e}" for value in row) + "\n")
+
+
+def printed(text):
+    """Figures a measurement script printed as name = number."""
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.strip().split("\n")}

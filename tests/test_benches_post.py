@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from docfin import gains, kick
+from synthetic import printed, write_columns
 
 
 def triangle(x, period, amplitude, phase=0.0):
@@ -27,15 +28,7 @@ def write_sweep(path, slopes, swings, tails=None, drop=None):
             columns[vdsat] = np.full_like(x, 0.09)
     if drop:
         del columns[drop]
-    names = list(columns)
-    with open(path, "w") as stream:
-        stream.write(" ".join(names) + "\n")
-        for row in zip(*columns.values()):
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.strip().split("\n")}
+    write_columns(path, columns)
 
 
 def test_gains_reads_known_slopes_and_window(tmp_path, capsys):
@@ -150,10 +143,7 @@ def write_ramp(path, x, folders, lag=0.0):
         columns[f"v(f{j}n)"] = 1.4 - 0.175 * wave
     columns["v(thp)"] = 1.2 + columns["v(x)"] / 2
     columns["v(thn)"] = 1.2 - columns["v(x)"] / 2
-    with open(path, "w") as stream:
-        stream.write(" ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    write_columns(path, columns)
 
 
 def test_stage0_sweep_finds_eleven_crossings_and_offset(tmp_path, capsys):

@@ -7,6 +7,7 @@ import pytest
 
 from docfin import residue
 from docfin.kick import HOLD
+from synthetic import printed, write_columns
 
 SLOPE = 0.02              # volts of folder signal per LSB of input on the steepest folder
 
@@ -31,14 +32,7 @@ def write_record(path, memory, drop=None):
             columns[f"v(xdut.s{stage}f{folder}n)"] = 1.4 - signal / 2
     if drop:
         del columns[drop]
-    with open(path, "w") as stream:
-        stream.write(" ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            stream.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-
-
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.strip().split("\n")}
+    write_columns(path, columns, digits=12)
 
 
 def test_known_memory_gives_its_residue_with_sign(tmp_path, capsys):

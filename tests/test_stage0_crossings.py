@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from docfin import stage0_sweep as sweep
-from test_benches_post import printed, stage0_folders, write_ramp
+from synthetic import printed
+from test_benches_post import stage0_folders, write_ramp
 
 
 @pytest.mark.parametrize("shifts, inside, overall", [

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from docfin import stage0_terms as terms
+from synthetic import printed, write_columns
 
 MIDSCALE = 1.0 / 486
 
@@ -21,14 +22,7 @@ def write_midscale_ramp(path, th_offset, ladder_error, preamp_offset, fold_offse
                "v(p4)": 1.1 + reference / 2, "v(n4)": 1.1 - reference / 2,
                "v(a4p)": 1.3 + preamp / 2, "v(a4n)": 1.3 - preamp / 2,
                "v(f1p)": 1.4 + folder / 2, "v(f1n)": 1.4 - folder / 2}
-    with open(path, "w") as stream:
-        stream.write(" ".join(columns) + "\n")
-        for row in zip(*columns.values()):
-            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
-
-def printed(text):
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.strip().split("\n")}
+    write_columns(path, columns)
 
 
 def test_terms_recover_known_offsets_and_add_up(tmp_path, capsys):
