@@ -1,9 +1,19 @@
 .subckt strongarm VDD VSS INP INN CLK Q QB
 
 * TAIL AND INPUT PAIR
-xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ narrow, so the tail falls over about 200 ps and the input kick stays near 0.2 V
-xinp drain_p INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ WL = 2 um2 for an offset sigma near 3.5 mV
-xinn drain_n INN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches xinp
+xtail tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58   $ narrow, so the tail falls over about 200 ps
+* The gate area is set by kickback rather than offset. As the tail falls, the pair draws channel
+* charge from its inputs that grows with the area and differs between the sides with the input,
+* and the 12 kohm stage 3 folders cannot return it before the decision. The offset (7 mV sigma)
+* is divided by at least 2.1 ahead of stage 0's comparators and forgiven by the next stage.
+xinp drain_p INP tail VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.35 as=0.812 ad=0.812 ps=6.18 pd=6.18   $ WL near 1 um2, half the charge of 4/0.5 at the same drive
+xinn drain_n INN tail VSS sky130_fd_pr__nfet_01v8 w=2.8 l=0.35 as=0.812 ad=0.812 ps=6.18 pd=6.18   $ matches xinp
+
+* NEUTRALISATION
+* Each input also sees the opposite drain through a device with its drain and source tied, so a
+* drain swing reaches both inputs alike, with the pair in saturation and in triode.
+xneutp drain_n INP drain_n VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38   $ half of xinn, its two overlaps match the xinn drain overlap
+xneutn drain_p INN drain_p VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38   $ matches xneutp
 
 * CROSS-COUPLED LATCH
 xlatchnp out_p out_n drain_p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ regeneration near 60 ps at the latch load
