@@ -154,3 +154,5 @@ Figures in bold miss their limit. Start-up and the ladder loops hold everywhere,
 * at fast with high passives, the residue reaches 0.79 LSB (0.84 LSB at the locked slow corner).
 
 The causes at these corners were not simulated apart, and none of the misses was mended in this run. The sine64 row was not run at the crossed corners.
+
+The kick at fast and cold came from the StrongARM input pair and was mended later. With the smaller pair and its neutralisation devices, strobe_kick alone gives 5.0 mV at fast and cold and 5.4 mV at fast with high passives (``signoff sim corners/crossed.toml strobe_kick --corner fast_cold`` and ``--corner fast_high_passives``). The other figures of the table were not run again.

@@ -177,3 +177,23 @@ Risers crossing in the channels of stage 0
 ------------------------------------------
 
 The folding tails and degeneration row shared a channel with the folding pair row, and no track order could keep their risers apart. In stage 0 every row has a channel of its own.
+
+Stage 3 comparator inputs kicked before the decision at fast
+------------------------------------------------------------
+
+strobe_kick gave 12.0 mV at fast against 10 mV, all of it on the stage 3 comparators whose input was far from zero (about 240 mV). As the StrongARM tail falls, the input pair draws channel charge from its inputs, more on the side with the higher input, and the 12 kohm loads of the last folders cannot return it before the latch decides. At fast the strobe rises early enough for this move to fall inside the measured window, and a scratch copy of the bench that saved the comparator nodes showed it peaking at 19.8 mV 50 ps later, when the faster drain pulled its input down through the gate-drain overlap. The input pair is now 2.8/0.35 um, the drive of 4/0.5 um at half the gate area, and each input also sees the opposite drain through a half-size device with drain and source tied. strobe_kick then gave 5.7 mV at fast and 5.0 mV at fast and cold (17.7 mV before). The comparator offset rose from 4.8 to 7.1 mV sigma (strongarm_offset, 30 instances at tt), which the following stage forgives.
+
+Neutralisation alone left the kick inside the window
+----------------------------------------------------
+
+Ideal 2 fF and 4 fF capacitors from each drain to the opposite input, beside the 4/0.5 um pair, gave 10.3 and 10.0 mV at fast on a scratch copy of strobe_kick. Inside the window the drains had hardly started to fall, and the charge came through the gate-source capacitance as the tail fell. The capacitors did cut the move 50 ps later from 19.8 to 5.4 mV, so the neutralisation was kept, built from devices that also match the pair once it enters triode.
+
+Narrower tail only delayed the kick
+-----------------------------------
+
+A tail device of 0.5 um gave 8.7 mV at fast on a scratch copy of strobe_kick, but only because the tail fell later. The charge and the peak after the window were unchanged, so the tail stayed at 1 um.
+
+Long-channel small pairs slowed the decision
+--------------------------------------------
+
+Pairs of 1.5/0.5 um (5.8 mV at fast, scratch copy of strobe_kick) and 2/0.5 um with neutralisation (6.2 mV) met the kick, but in strongarm_design at ss, -40 C and 1.71 V with a 1.1 V common mode the strobe-to-Q time of a 1 mV input rose from 780 ps to 972 and 922 ps. A pair of 2/0.35 um with neutralisation kept the speed and gave 4.3 mV, but its offset was 8.8 mV sigma against 4.8 mV (30 instances at tt). The 2.8/0.35 um pair keeps the drive of the original and halves its gate area.

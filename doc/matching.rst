@@ -182,3 +182,53 @@ Settling
 --------
 
 The larger preamplifier and folding-pair gates slow stage 0. The residue bench (``signoff sim signoff/docfin.toml residue --corner tt -j 1``) gives 0.42 LSB (stage 0 alone 0.29 LSB) against the 0.25 LSB of row settling_residue, where the release 0.1 stage 0 and T/H gave 0.11 LSB (stage 0 0.02 LSB) on a copy of the same working tree. On further copies, preamplifier inputs of 20/0.5 µm with the rest resized gave 0.14 LSB but 3.04 mV of offset, and the release 0.1 folding pairs and tails with the rest resized gave 0.28 LSB. Matching and settling therefore conflict at the preamplifier inputs and the folding pairs, and the offset row cannot be met with the release 0.1 gate sizes. Faster T/H outputs, ladder taps and preamplifier outputs are needed before these devices can stay at their present sizes. This is open.
+
+Comparator offset
+-----------------
+
+The bench strongarm_offset (run with ngspice from ``benches/``, about five minutes) places 30 StrongARM comparators, each with its own mismatch, on one differential ramp from -25 to +25 mV at 1.4 V common mode, strobed every 0.5 mV. Each offset is read from the first strobe that sets its Q. The 4/0.5 µm row is the same bench on the comparator before the change.
+
+.. list-table:: StrongARM offset sigma at tt, 30 samples
+   :header-rows: 1
+
+   * - Input pair
+     - Offset sigma
+     - strobe_kick at fast
+   * - 4/0.5 µm
+     - 4.75 mV
+     - 12.0 mV
+   * - 2.8/0.35 µm with neutralisation devices
+     - 7.14 mV
+     - 5.7 mV
+
+The pair was made smaller to cut its kickback into the stage 3 folders (Design failures, "Stage 3 comparator inputs kicked before the decision at fast"). The larger offset costs little. The decoder takes each stage's range from the stage after it, so the comparators of stages 0 to 2 and the coarse comparators may be off by up to a third of their range, and each comparator's offset reaches the input divided by the gain ahead of it.
+
+.. list-table:: Comparator offset referred to the input, 7.14 mV sigma
+   :header-rows: 1
+
+   * - Comparators
+     - Least gain ahead
+     - Sigma at the input
+     - Forgiven up to
+   * - coarse (lo, m0, hi)
+     - about 2.5
+     - 2.9 mV
+     - 111 mV (9 LSB)
+   * - stage 0
+     - 2.1
+     - 3.4 mV
+     - 37 mV (3 LSB)
+   * - stage 1
+     - 6.3
+     - 1.1 mV
+     - 12.3 mV (1 LSB)
+   * - stage 2
+     - 18.9
+     - 0.38 mV
+     - 4.1 mV (1/3 LSB)
+   * - stage 3
+     - 56.7
+     - 0.13 mV
+     - none, 0.01 LSB on the code edges
+
+The coarse comparators read the preamplifier outputs. The other gains are the window minima at the planned 0.7 V swing.
