@@ -1,11 +1,16 @@
 namespace eval lay {
     variable pins {}        ;# {row net x y layer} for every riser
+    variable risers {}      ;# {net x y1 y2} of every metal3 riser
+    variable keepout {}     ;# {x1 y1 x2 y2} of metal4 over the MIM capacitors
+    variable sensitive {}   ;# patterns of nets whose tracks get wide slots
+    variable placed         ;# device name -> left edge of its row entry
+    array set placed {}
+    variable wideslot 1.3   ;# track slot of a sensitive net, against 0.7 for others
+    variable jumperpitch 2.0 ;# least distance of jumpers of different nets
     variable defs           ;# device cell names by parameter key
     array set defs {}
     variable tracks         ;# net -> list of {y x1 x2}
     array set tracks {}
-    variable channels       ;# net -> number of channels it appears in
-    array set channels {}
     variable netlist        ;# device name -> {nodes model params}
     array set netlist {}
     variable ports {}
@@ -407,8 +412,9 @@ proc lay::reswidth {model} {
 # Separate res_high_po segments, each a kit cell of its own with the guard rings of neighbours laid
 # on each other, between two dummies tied to the ring. The first node leaves the top head left of
 # the centre line and the second the bottom head right of it, so the two risers of a segment
-# pass each other. Returns the right edge.
+# pass each other. A sensitive node takes the head nearer the channel. Returns the right edge.
 proc lay::resunits {row names x0 yc dummynet} {
+    variable riseup
     lassign [device [lindex $names 0]] nodes model params
     set l [dict get $params l]
     set w [reswidth $model]
@@ -433,8 +439,11 @@ proc lay::resunits {row names x0 yc dummynet} {
         } else {
             lassign [device $name] nodes model2 params2
             if {$model2 ne $model || [dict get $params2 l] != $l} { error "$name differs from its row" }
-            pin $row [lindex $nodes 0] [expr {$x - 0.4}] [expr {$yc + $yhead}] metal1
-            pin $row [lindex $nodes 1] [expr {$x + 0.4}] [expr {$yc - $yhead}] metal1
+            lassign $nodes near far
+            if {[sensitive $far] && ![sensitive $near]} { lassign $nodes far near }
+            if {$riseup} { lassign [list $near $far] top bottom } else { lassign [list $far $near] top bottom }
+            pin $row $top [expr {$x - 0.4}] [expr {$yc + $yhead}] metal1
+            pin $row $bottom [expr {$x + 0.4}] [expr {$yc - $yhead}] metal1
         }
         set x [expr {$x + $pitch}]
     }
@@ -602,6 +611,8 @@ proc lay::mim {row name x0 yc} {
     set hx [expr {$w / 2.0 + 0.93}]
     set hy [expr {$l / 2.0 + 0.2}]
     set xpad [expr {$xc - $hx - 1.5}]
+    variable keepout
+    lappend keepout [list [expr {$xpad - 0.2}] [expr {$yc - $hy}] [expr {$xc + $hx}] [expr {$yc + $hy}]]
     paint metal4 $xpad [expr {$yc - 0.3}] [expr {$xc - $w / 2.0}] [expr {$yc + 0.3}]
     via3 $xpad $yc
     pin $row $top $xpad $yc metal3
@@ -610,7 +621,8 @@ proc lay::mim {row name x0 yc} {
     return [expr {$xc + $hx + 0.5}]
 }
 
-# Half the height of a row entry (res, fet or mim), from its centre line.
+# Half the height of a row entry (res, fet or mim), from its centre line. A MIM capacitor keeps
+# 1.6 um to the row edge, because risers in the channel must stay 1.34 um from it (capm.11).
 proc lay::height {kind name} {
     if {$kind eq "cc"} {
         lassign [device [lsearch -inline -not -exact $name -]] nodes model params
@@ -623,42 +635,59 @@ proc lay::height {kind name} {
     switch $kind {
         res - units { return [expr {[dict get $params l] / 2.0 + 3.05}] }
         fet { return [expr {[dict get $params w] / $nf / 2.0 + ([isolated $name] ? 3.5 : 2.6)}] }
-        mim { return [expr {[dict get $params l] / 2.0 + 0.5}] }
+        mim { return [expr {[dict get $params l] / 2.0 + 1.6}] }
     }
     error "unknown row entry $kind"
 }
 
 # ROW
 # Draws the entries of a row ({res names}, {units names}, {fet names ...}, {cc patterns ...},
-# {mim names ...}) left to right from x = 0 with their centre lines on one height. Returns the names drawn and the top edge.
+# {mim names ...}) left to right from x = 0. An entry {under name} moves the next one right to the
+# left edge of the entry that holds device name in an earlier row, so that the parts of one
+# instance stack in a column. Every entry lies against the side of the row that faces its channel,
+# so that a short entry in a tall row keeps its risers short. Returns the names drawn and the top
+# edge.
 proc lay::row {index row ybottom dummynet} {
+    variable placed
     set half 0.0
     foreach {kind names} $row {
+        if {$kind eq "under"} continue
         foreach name $names {
             set half [expr {max($half, [height $kind $name])}]
         }
     }
-    set yc [expr {$ybottom + $half}]
     set x 0.0
     set drawn {}
     foreach {kind names} $row {
+        if {$kind eq "under"} {
+            if {![info exists placed($names)]} { error "$names is not placed in an earlier row" }
+            set x [expr {max($x, $placed($names))}]
+            continue
+        }
+        foreach name [concat {*}$names] {
+            if {$name ne "-"} { set placed($name) $x }
+        }
         switch $kind {
             res {
+                set yc [entryy $kind $names $ybottom $half]
                 set x [expr {[resrow $index $names $x $yc $dummynet] + 3.0}]
                 lappend drawn {*}$names
             }
             units {
+                set yc [entryy $kind $names $ybottom $half]
                 set x [expr {[resunits $index $names $x $yc $dummynet] + 3.0}]
                 lappend drawn {*}$names
             }
             fet {
                 foreach name $names {
+                    set yc [entryy $kind [list $name] $ybottom $half]
                     set x [expr {[fetgroup $index $name $x $yc] + 2.0}]
                     lappend drawn $name
                 }
             }
             cc {
                 foreach pattern $names {
+                    set yc [entryy $kind [list $pattern] $ybottom $half]
                     set x [expr {[ccgroup $index $pattern $x $yc] + 2.0}]
                     foreach name $pattern {
                         if {$name ne "-" && [lsearch -exact $drawn $name] < 0} { lappend drawn $name }
@@ -667,6 +696,7 @@ proc lay::row {index row ybottom dummynet} {
             }
             mim {
                 foreach name $names {
+                    set yc [entryy $kind [list $name] $ybottom $half]
                     set x [expr {[mim $index $name $x $yc] + 2.0}]
                     lappend drawn $name
                 }
@@ -674,7 +704,16 @@ proc lay::row {index row ybottom dummynet} {
             default { error "unknown row entry $kind" }
         }
     }
-    return [list $drawn [expr {$yc + $half}]]
+    return [list $drawn [expr {$ybottom + 2.0 * $half}]]
+}
+
+# Centre line of an entry in a row of half height half.
+proc lay::entryy {kind names ybottom half} {
+    variable riseup
+    set own 0.0
+    foreach name $names { set own [expr {max($own, [height $kind $name])}] }
+    if {$riseup} { return [expr {$ybottom + 2.0 * $half - $own}] }
+    return [expr {$ybottom + $own}]
 }
 
 # Nodes inside a resistor string, joined head to head and never brought out.
@@ -687,6 +726,7 @@ proc lay::rownets {row dummynet} {
     set nets {}
     variable wellnet
     foreach {kind names} $row {
+        if {$kind eq "under"} continue
         if {$kind eq "cc"} { set names [lsearch -all -inline -not -exact [concat {*}$names] -] }
         foreach name $names {
             lassign [device $name] nodes
@@ -703,7 +743,27 @@ proc lay::rownets {row dummynet} {
     return $nets
 }
 
-proc lay::channelheight {nets} { return [expr {[llength $nets] * 0.7 + 0.3}] }
+# A track sits in the middle of its slot, so two sensitive neighbours are 0.9 um apart and a
+# sensitive net and another 0.6 um. The height holds every order of the tracks.
+proc lay::slot {net} {
+    variable wideslot
+    if {[sensitive $net]} { return $wideslot }
+    return 0.7
+}
+
+proc lay::sensitive {net} {
+    variable sensitive
+    foreach pattern $sensitive {
+        if {[string match $pattern $net]} { return 1 }
+    }
+    return 0
+}
+
+proc lay::channelheight {nets} {
+    set height 0.3
+    foreach net $nets { set height [expr {$height + [slot $net]}] }
+    return $height
+}
 
 # Track order in a channel. A riser from below and one from above at the same place must not
 # meet, so the net coming from below takes the lower track. The order is otherwise alphabetical.
@@ -749,11 +809,14 @@ proc lay::trackorder {rows ybase nets} {
 # Every pin of those rows reaches its net's track on a metal3 riser.
 proc lay::channel {rows ybase nets} {
     variable pins
+    variable risers
     variable tracks
-    variable channels
     set nets [trackorder $rows $ybase [lsort -dictionary $nets]]
+    set y [expr {$ybase + 0.5 - [slot [lindex $nets 0]] / 2.0}]
+    set below 0.0
     foreach net $nets {
-        set y [expr {$ybase + 0.5 + [lsearch -exact $nets $net] * 0.7}]
+        set y [expr {$y + ($below + [slot $net]) / 2.0}]
+        set below [slot $net]
         set xmin 1e9
         set xmax -1e9
         foreach p $pins {
@@ -768,6 +831,7 @@ proc lay::channel {rows ybase nets} {
             set reach [expr {max(abs($y - $yp) / 2.0, 0.35)}]
             paint metal3 [expr {$x - 0.2}] [expr {$ymid - $reach}] [expr {$x + 0.2}] [expr {$ymid + $reach}]
             via2 $x $y
+            lappend risers [list $net $x [expr {min($ymid - $reach, $y - 0.2)}] [expr {max($ymid + $reach, $y + 0.2)}]]
             if {$layer eq "metal1"} {
                 paint metal2 [expr {$x - 0.2}] $ypin [expr {$x + 0.2}] $yp
                 via1 $x $ypin
@@ -777,8 +841,6 @@ proc lay::channel {rows ybase nets} {
         }
         if {$xmin > $xmax} { error "net $net has no pin in rows $rows" }
         lappend tracks($net) [list $y $xmin $xmax]
-        incr channels($net) 0
-        incr channels($net)
     }
     foreach p $pins {
         lassign $p r n
@@ -788,43 +850,99 @@ proc lay::channel {rows ybase nets} {
     }
 }
 
-# TRUNKS
-# Nets in more than one channel, and ports and probed nets, get a metal3 trunk left of x0 that
-# joins their tracks. The label sits on the trunk.
-proc lay::trunks {x0 labelled} {
+# JUMPERS AND LABELS
+# A net in several channels joins each track to the next one up on a metal4 jumper, with via2
+# and via3 at both tracks. The jumper goes inside the overlap of the two tracks, or between them
+# when they do not overlap, and both tracks are stretched to reach it. Its metal3 pads keep clear
+# of the risers of other nets, its metal4 of other jumpers and of the MIM capacitors. Ports and
+# probed nets are labelled on their lowest track.
+proc lay::join {labelled} {
     variable tracks
-    variable channels
     variable ports
-    set index 0
+    set jumpers {}
     foreach net [lsort -dictionary [array names tracks]] {
-        set isport [expr {[lsearch -exact $ports $net] >= 0}]
-        set isprobe [expr {[lsearch -exact $labelled $net] >= 0}]
-        if {$channels($net) < 2 && !$isport && !$isprobe} {
-            foreach t $tracks($net) {
-                lassign $t y x1 x2
-                paint metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-            }
-            continue
+        set sorted [lsort -real -index 0 $tracks($net)]
+        for {set i 0} {$i < [llength $sorted] - 1} {incr i} {
+            lassign [lindex $sorted $i] ylow a1 a2
+            lassign [lindex $sorted [expr {$i + 1}]] yhigh b1 b2
+            set lo [expr {max($a1, $b1)}]
+            set hi [expr {min($a2, $b2)}]
+            set x [jumperx $net [expr {min($lo, $hi)}] [expr {max($lo, $hi)}] $ylow $yhigh $jumpers]
+            lappend jumpers [list $net $x $ylow $yhigh]
+            lset sorted $i [list $ylow [expr {min($a1, $x)}] [expr {max($a2, $x)}]]
+            lset sorted [expr {$i + 1}] [list $yhigh [expr {min($b1, $x)}] [expr {max($b2, $x)}]]
         }
-        set xt [expr {$x0 - $index * 0.9}]
-        incr index
-        set ylow 1e9
-        set yhigh -1e9
+        set tracks($net) $sorted
+    }
+
+    # The metal3 pads are widened to the minimum area.
+    foreach jumper $jumpers {
+        lassign $jumper net x ylow yhigh
+        foreach y [list $ylow $yhigh] {
+            via2 $x $y
+            via3 $x $y
+            paint metal3 [expr {$x - 0.31}] [expr {$y - 0.2}] [expr {$x + 0.31}] [expr {$y + 0.2}]
+        }
+        paint metal4 [expr {$x - 0.2}] [expr {$ylow - 0.2}] [expr {$x + 0.2}] [expr {$yhigh + 0.2}]
+    }
+
+    foreach net [lsort -dictionary [array names tracks]] {
         foreach t $tracks($net) {
             lassign $t y x1 x2
-            paint metal2 [expr {$xt - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
-            via2 $xt $y
-            set ylow [expr {min($ylow, $y)}]
-            set yhigh [expr {max($yhigh, $y)}]
+            paint metal2 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
         }
-        paint metal3 [expr {$xt - 0.2}] [expr {$ylow - 0.4}] [expr {$xt + 0.2}] [expr {$yhigh + 0.4}]
-        box values [u [expr {$xt - 0.2}]] [u [expr {$yhigh - 0.2}]] [u [expr {$xt + 0.2}]] [u [expr {$yhigh + 0.2}]]
-        label $net c metal3
-        if {$isport} {
-            port make [expr {[lsearch -exact $ports $net] + 1}]
+        set port [lsearch -exact $ports $net]
+        if {$port < 0 && [lsearch -exact $labelled $net] < 0} continue
+        lassign [lindex $tracks($net) 0] y x1
+        box values [u [expr {$x1 - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x1 + 0.2}]] [u [expr {$y + 0.2}]]
+        label $net c metal2
+        if {$port >= 0} { port make [expr {$port + 1}] }
+    }
+}
+
+# A free place for a jumper of net between the tracks at ylow and yhigh, first inside x1 to x2 and
+# then ever further out. Positions are on the 10 nm grid of the via centres.
+proc lay::jumperx {net x1 x2 ylow yhigh jumpers} {
+    set first [expr {round($x1 / 0.01)}]
+    set last [expr {round($x2 / 0.01)}]
+    set candidates {}
+    for {set k $first} {$k <= $last} {incr k 10} { lappend candidates $k }
+    for {set step 10} {$step <= 20000} {incr step 10} {
+        lappend candidates [expr {$first - $step}] [expr {$last + $step}]
+    }
+    foreach k $candidates {
+        set x [expr {$k * 0.01}]
+        if {[jumperfree $net $x $ylow $yhigh $jumpers]} { return $x }
+    }
+    error "no place for a jumper of $net between y = $ylow and $yhigh"
+}
+
+proc lay::jumperfree {net x ylow yhigh jumpers} {
+    variable jumperpitch
+    variable risers
+    variable keepout
+
+    # pads 0.62 um wide against risers 0.4 um wide, at the 0.3 um metal3 spacing
+    foreach riser $risers {
+        lassign $riser other xr y1 y2
+        if {abs($x - $xr) >= 0.85 || ($other eq $net && abs($x - $xr) < 0.005)} continue
+        foreach y [list $ylow $yhigh] {
+            if {$y1 < $y + 0.55 && $y2 > $y - 0.55} { return 0 }
         }
     }
-    return $index
+
+    # metal4 against other jumpers, of this net too unless on the same line
+    foreach jumper $jumpers {
+        lassign $jumper other xj y1 y2
+        if {abs($x - $xj) >= $jumperpitch || ($other eq $net && abs($x - $xj) < 0.005)} continue
+        if {$y1 - 0.75 < $yhigh && $y2 + 0.75 > $ylow} { return 0 }
+    }
+
+    foreach box $keepout {
+        lassign $box bx1 by1 bx2 by2
+        if {$x + 1.2 > $bx1 && $x - 1.2 < $bx2 && $yhigh + 1.2 > $by1 && $ylow - 1.2 < $by2} { return 0 }
+    }
+    return 1
 }
 
 # OUTPUT

@@ -63,8 +63,8 @@ proc draw {root rows probed} {
     }
     if {[llength $drawn] != [array size lay::netlist]} { error "a device is placed twice" }
 
-    # TRUNKS AND LABELS
-    lay::trunks -3.0 $probed
+    # JUMPERS AND LABELS
+    lay::join $probed
 
     lay::write refladder [llength $drawn]
 }

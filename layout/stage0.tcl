@@ -59,35 +59,35 @@ proc pairpattern {a b} {
 # Rows of one kind keep the folder outputs, which every folding pair, load, bleed, ring tap and
 # follower shares, shorter than columns of one preamplifier and its folding pair, which tripled
 # the stage 0 residue of the extracted cell.
+# Within the rows, the loads, degeneration and tails of a preamplifier sit together, and its quad,
+# the tails and degeneration of its folding pair and the pair itself line up above them, so that
+# the preamplifier outputs and the source nodes stay short.
 # Every preamplifier quad nests the pair xinn, xrefn in the middle of the pair xinp, xrefp, both
 # in ABBA blocks, so the four devices share one centroid.
 proc floorplan {} {
-    set loads {}
-    set degeneration {}
-    set tails {}
+    set sources {}
     set quads {}
     set extra {}
     foreach p [instances xinp] {
-        lappend loads $p/xloadp $p/xloadn
-        lappend degeneration $p/xdegp $p/xdegn
         set tail [list - $p/xtailinp $p/xtailrefp $p/xtailinn $p/xtailrefn -]
-        lappend tails $tail
+        lappend sources units [list $p/xloadp $p/xloadn] units [list $p/xdegp $p/xdegn] cc [list $tail]
         set outer [pairpattern $p/xinp $p/xrefp]
         set half [expr {[llength $outer] / 2}]
         set quad [concat - [lrange $outer 0 [expr {$half - 1}]] [pairpattern $p/xinn $p/xrefn] \
             [lrange $outer $half end] -]
-        lappend quads $quad
+        lappend quads under $p/xloadp cc [list $quad]
         lappend extra {*}[leftovers $p [concat $p/xloadp $p/xloadn $p/xdegp $p/xdegn $tail $quad]]
     }
 
-    set foldtails {}
-    set folddegeneration {}
+    set foldsources {}
     set pairs {}
     set isolated {}
     foreach f [instances xleft] {
         set tail [concat - [pairpattern $f/xtailleft $f/xtailright] -]
-        lappend foldtails $tail
-        lappend folddegeneration $f/xdeg
+        set column {}
+        set preamp [string map {xfold xpre} $f]
+        if {[lsearch -exact [instances xinp] $preamp] >= 0} { set column [list under $preamp/xinp] }
+        lappend foldsources {*}$column cc [list $tail] units [list $f/xdeg]
 
         # A pair with its bodies on its sources needs two isolated wells, which cannot interleave.
         if {[lay::isolated $f/xleft]} {
@@ -95,12 +95,12 @@ proc floorplan {} {
             lappend isolated {*}$pair
         } else {
             set pair [concat - [pairpattern $f/xleft $f/xright] -]
-            lappend pairs $pair
+            lappend pairs {*}$column cc [list $pair]
         }
         lappend extra {*}[leftovers $f [concat $pair $f/xdeg $tail]]
     }
     set pairrow {}
-    if {[llength $pairs] > 0} { lappend pairrow cc $pairs }
+    set pairrow $pairs
     if {[llength $isolated] > 0} { lappend pairrow fet $isolated }
 
     set folderloads {}
@@ -125,9 +125,9 @@ proc floorplan {} {
     }
 
     return [list \
-        [list units $loads units $degeneration cc $tails] \
-        [list cc $quads] \
-        [concat [list cc $foldtails units $folddegeneration] $extra] \
+        $sources \
+        $quads \
+        [concat $foldsources $extra] \
         $pairrow \
         [concat [list units $folderloads res $ring] [leftovers "" [concat $folderloads $ring $bleeds]]] \
         [list fet $bleeds] \
@@ -146,6 +146,10 @@ proc draw {root} {
     catch {cellname delete (UNNAMED)}
     snap internal
     box values 0 0 0 0
+
+    # The folder, ring and input tracks run across most of the cell beside each other, so they get
+    # wide slots.
+    set lay::sensitive {F\[0-9\]* R\[0-9\]* TH?}
 
     # ROWS
     # Every row rises to a channel of its own above it. Rows sharing a channel, as in refladder, put
@@ -169,9 +173,8 @@ proc draw {root} {
     }
     if {[llength $drawn] != [array size lay::netlist]} { error "a device is placed twice" }
 
-    # TRUNKS AND LABELS
-    # Every port gets a trunk, so every label sits at the left edge of the cell.
-    lay::trunks -3.0 {}
+    # JUMPERS AND LABELS
+    lay::join {}
 
     lay::write stage0 [llength $drawn]
 }
