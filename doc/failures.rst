@@ -168,6 +168,34 @@ Drawn stage 0 settles ten times worse than its schematic
 
 The extracted stage 0 carries 96 to 305 fF of wire on the preamplifier outputs and source nodes and 270 to 399 fF on the folder outputs, against the 20 fF estimates, and its residue is about 3 LSB at every corner against 0.29 LSB for stage 0 on the schematic. With every wire capacitor deleted from the extraction the residue is 0.48 LSB, and deleting only the folder and ring wire made it worse, so the preamplifier outputs and source nodes are the suspects. Placing each preamplifier in a column with its folding pair cut those nodes to about 100 fF but raised the folder outputs to 364 to 529 fF and the residue to 7.3 LSB, so the rows of one kind were kept. The row stays open.
 
+Shorter stage 0 wiring raised the residue figure
+------------------------------------------------
+
+The left-edge trunks were replaced by metal4 jumpers between the tracks of consecutive channels, every row entry was laid against the side of its row that faces the channel, and the parts of each preamplifier and its folding pair were lined up in columns. The extracted wire fell from 146-305 to 58-72 fF on the preamplifier source nodes, from 96-255 to 63-72 fF on the preamplifier outputs, from 160-236 to 48-56 fF on the folding-pair sources and from 270-399 to 206-307 fF on the folder outputs. Every net except VDD lost capacitance or kept it within 0.2 fF. The residue at tt nevertheless rose from 3.06 LSB (trunk layout, rerun on the same tree) to 6.29 LSB, and the same jumpers without the columns and the wide slots gave 9.65 LSB.
+
+We ran the residue bench on scratch copies of the final extraction with parts of the wire taken out:
+
+* THP and THN wire deleted gave 6.23 LSB, the bias-line wire deleted 6.37 LSB, and the clock couplings moved to VSS 6.27 LSB, so none of these matters.
+* Preamplifier, folding-source and preamplifier-output wire deleted gave 3.14 LSB, and folder-output and ring wire deleted 2.68 LSB.
+* Every coupling capacitor moved to VSS at both ends gave 9.86 LSB.
+
+In both layouts the stage 0 folders are 58 to 235 mV away from their settled value one period after the step. The final layout moves them 80, 173 and 87 mV against 184, 235 and 58 mV for the trunks. The bench divides this by a slope taken from the two samples that follow the step, and that slope fell from at most 88.5 to at most 12.7 mV/LSB. With this much memory the figure does not rank layouts, and the sign of the stage 0 figure flips between layout variants because two folders have nearly the same slope. The cause of the slow settling is not found, and the row stays open.
+
+Jumper pads under the metal3 minimum area
+-----------------------------------------
+
+The first jumpers stood on via2 and via3 with metal3 pads of 0.4 by 0.4 um, below the 0.24 um2 minimum area (met3.6). KLayout flagged 197 pads on stage 0, and Magic 593 errors on stage 0 and 171 on refladder. The pads are now 0.62 by 0.4 um, and a jumper keeps 0.85 um from the risers of other nets.
+
+MIM capacitors against the channel
+----------------------------------
+
+Once every row entry lay against the side of its row that faces the channel, the refladder loop capacitors came within 1.34 um of the risers in the channel (capm.11 in Magic, capm.2b_a in KLayout). A MIM entry now keeps 1.6 um to the edge of its row.
+
+Wide track slots for every signal net
+-------------------------------------
+
+Track slots of 1.3 um for every preamplifier, folding and folder net made stage 0 153 um taller (469 to 622 um), and the preamplifier source nodes stayed at 89-154 fF against 84-156 fF with 0.7 um slots. Most of their coupling sat in the risers through the tall load row and in the tracks that ran from the degeneration resistors to the tails, and the taller channels lengthened every riser. Only the folder, ring and input tracks keep wide slots, which cost 30 um of height and took the folder outputs from 253-362 to 206-307 fF.
+
 Guard ring bars of packed units
 -------------------------------
 
