@@ -743,8 +743,8 @@ proc lay::rownets {row dummynet} {
     return $nets
 }
 
-# A track sits in the middle of its slot, so two sensitive neighbours are 0.9 um apart and a
-# sensitive net and another 0.6 um. The height holds every order of the tracks.
+# A track sits in the middle of its slot, so the gap between two sensitive tracks is 0.9 um and
+# between a sensitive track and another 0.6 um. The height holds every order of the tracks.
 proc lay::slot {net} {
     variable wideslot
     if {[sensitive $net]} { return $wideslot }

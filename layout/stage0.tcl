@@ -99,7 +99,6 @@ proc floorplan {} {
         }
         lappend extra {*}[leftovers $f [concat $pair $f/xdeg $tail]]
     }
-    set pairrow {}
     set pairrow $pairs
     if {[llength $isolated] > 0} { lappend pairrow fet $isolated }
 
