@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := sine64 sine150 startup stage0_offset stage0_crossings midscale_trim residue overrange stage_gains strobe_kick ladder_loop
 
-.PHONY: deps sim test pytest signoff plots layout crossed $(BENCHES)
+.PHONY: deps sim test pytest signoff plots layout extract crossed $(BENCHES)
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -11,14 +11,20 @@ deps:
 # sine64 record at tt: codes in build/signoff/docfin.sim.sine64/spec/sine64/tt/codes.txt
 sim: deps sine64
 
-test: deps pytest layout signoff
+test: deps pytest layout extract signoff
 
 pytest:
 	python3 -m pytest -q tests
 
-# every configuration, drawn cells after the converter; a failure in one still runs the rest
+# every configuration at once, each log printed whole when all have ended; a failure in one still runs the rest
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 $(BENCHES): deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -40,3 +46,11 @@ layout:
 	$(MAGIC) layout/refladder.tcl
 	python3 scripts/make_lvs_netlist.py spice/stage0.spice spice/swfollower.spice build/lvs/stage0.spice
 	$(MAGIC) layout/stage0.tcl
+
+# Magic's extraction of each drawn cell, and the reduced netlist that the benches simulate
+extract:
+	signoff extract -D reduced= signoff/refladder.toml refladder
+	signoff extract -D reduced= signoff/stage0.toml stage0
+	mkdir -p build/reduced
+	python3 scripts/reduce_extraction.py build/extracted/refladder.spice build/reduced/refladder.spice
+	python3 scripts/reduce_extraction.py build/extracted/stage0.spice build/reduced/stage0.spice

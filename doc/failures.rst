@@ -225,3 +225,8 @@ Long-channel small pairs slowed the decision
 --------------------------------------------
 
 Pairs of 1.5/0.5 um (5.8 mV at fast, scratch copy of strobe_kick) and 2/0.5 um with neutralisation (6.2 mV) met the kick, but in strongarm_design at ss, -40 C and 1.71 V with a 1.1 V common mode the strobe-to-Q time of a 1 mV input rose from 780 ps to 972 and 922 ps. A pair of 2/0.35 um with neutralisation kept the speed and gave 4.3 mV, but its offset was 8.8 mV sigma against 4.8 mV (30 instances at tt). The 2.8/0.35 um pair keeps the drive of the original and halves its gate area.
+
+Extracted cells slowed every bench
+----------------------------------
+
+Magic's extraction of stage 0 lists every finger as a transistor of its own, keeps 96 shorted dummies, and holds 6,219 capacitors, of which 5,852 couple two nets. On the stage_gains ramp at tt (one ngspice run, ``rusage``) it took 74.6 s of analysis against 32.5 s for the schematic, most of it in matrix load and factor time. ``scripts/reduce_extraction.py`` now merges parallel fingers into one instance with m and mult equal to their count, so that the kit draws the mismatch of the whole device, drops the shorted dummies, and takes each coupling capacitor under 1 fF between two signal nets to ground on both nets (804 of 20,018 fF). The same ramp then took 35.7 s. The benches simulate the reduced netlist, and signoff checks that it matches the schematic.
