@@ -230,3 +230,13 @@ Extracted cells slowed every bench
 ----------------------------------
 
 Magic's extraction of stage 0 lists every finger as a transistor of its own, keeps 96 shorted dummies, and holds 6,219 capacitors, of which 5,852 couple two nets. On the stage_gains ramp at tt (one ngspice run, ``rusage``) it took 74.6 s of analysis against 32.5 s for the schematic, most of it in matrix load and factor time. ``scripts/reduce_extraction.py`` now merges parallel fingers into one instance with m and mult equal to their count, so that the kit draws the mismatch of the whole device, drops the shorted dummies, and takes each coupling capacitor under 1 fF between two signal nets to ground on both nets (804 of 20,018 fF). The same ramp then took 35.7 s. The benches simulate the reduced netlist, and signoff checks that it matches the schematic.
+
+Drawn stage 0 does not convert
+------------------------------
+
+With its extraction in the converter, stage 0 broke sine64 at tt: 24 LSB at most and 7.9 LSB rms with the first floorplan, and 18 LSB and 3.8 LSB rms after the metal4 jumpers halved its wire (11.0 against 20.0 pF in all). The extracted refladder alone keeps sine64 at 1 LSB (0.50 LSB rms). On the residue bench at tt with the first floorplan, the extracted preamplifier outputs need three samples to reach their level after a full-scale step (preamplifier 8 at -0.30, -0.08 and -0.02 V for one input level), where the schematic settles within one, so the memory is spread over the preamplifier outputs, source nodes and folder outputs together. Deleting the wire of any one group of nets from the extraction left the residue between 2.7 and 4.8 LSB, and moving every coupling capacitor to ground made it worse. The schematic itself leaves 0.42 LSB at tt and 0.84 LSB at slow, so stage 0 has no settling margin for any wire. The converter keeps the schematic of stage 0 until its folder outputs (206 to 307 fF of wire, about 150 fF of bleed drains, 15.9 kohm) and preamplifier outputs are made faster or shorter.
+
+Stage 0 settling at slow, taken apart
+-------------------------------------
+
+A copy of the residue deck at slow that also saved the T/H, preamplifier and source nodes showed three parts of the 0.84 LSB. The T/H output drifts by 2.3 mV over the hold phase after a full-scale step (0.19 LSB), because the follower is still settling from its slew and pulls the floating hold node with it through its gate-source capacitance. The preamplifier outputs fall from 74 mV of memory 1 ns after the hold edge to 3 mV at the read, a time constant near 1.2 ns. The folder outputs fall from 160 to 12 mV over the same time, near 1.5 ns, and leave 0.48 to 0.97 LSB, the largest part. About 120 fF of each folder output is the drain of its bleed sources, which carry four times the signal current, so the folder time constant cannot fall much without more stage 0 current. Twice the preamplifier current at half the load (the attempt above) left 0.49 LSB at slow for that reason. Doubling every stage 0 current to halve its loads would cost about 2.6 mW at tt by estimate (1.42 mA more), which the 12 mW limit does not leave, so the lever left is a folder that sums its pairs without the bleed capacitance on its output.

@@ -49,14 +49,13 @@ The plots are written by `scripts/plot_results.py` from the records of the signo
 
 ### Drawn cells
 
-The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators, and each has a configuration of its own (`signoff/refladder.toml`, `signoff/stage0.toml`) that checks DRC in Magic and KLayout, LVS, and one row simulated on the extracted cell. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, its loads and degeneration resistors in matched rows, the ring as one string, and each switched follower in its own deep n-well. The figures below come from the same `.ci/run` of commit 865ed05. The converter's configuration still simulates the schematics of both cells.
+The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, each preamplifier with its loads, degeneration, tails and folding pair in one column, the ring as one string, and each switched follower in its own deep n-well. Every row has a routing channel of metal2 tracks, and the tracks of one net in neighbouring channels are joined by metal4 jumpers inside their overlap.
 
-The extracted stage 0 carries 96 to 305 fF of wire on its preamplifier outputs and source nodes and 270 to 399 fF on its folder outputs, against the 20 fF estimates of the schematic, and it settles about ten times worse. With every wire capacitor deleted from the extraction the residue returns to 0.48 LSB, so the wiring, not a connection, is at fault.
+The benches simulate Magic's capacitance extraction as reduced by `scripts/reduce_extraction.py` (`make extract`). It merges the fingers of each device into one instance with m and mult equal to their count, so that the kit draws the mismatch of the whole device, drops shorted dummies, and takes each coupling capacitor under 1 fF between two signal nets to ground at both ends (304 of 10,986 fF for stage 0). That halves the time of a bench that holds stage 0, and signoff checks that the reduced netlist matches the schematic.
 
-| Cell | Area | Checks | Row on the extracted cell |
-|---|---|---|---|
-| refladder | 72,257 um2 (368 by 197 um) | DRC clean, LVS matched | ladder loop phase margin 75.6, 72.7 and 77.8 deg at tt, slow and fast |
-| stage0 | 389,910 um2 (831 by 469 um) | DRC clean, LVS matched | settling residue 3.06, 2.84 and 3.47 LSB at tt, slow and fast against 0.25 LSB (open; 0.42 LSB on the schematic at tt) |
+The converter's configuration simulates the extracted refladder. The extracted stage 0 does not convert yet: sine64 at tt on it gives 18 LSB at most (3.8 LSB rms), because its preamplifier and folder outputs carry a memory of several samples (`doc/failures.rst`). Until the stage 0 floorplan or folder circuit is reworked, the converter keeps the schematic of stage 0, and `signoff/stage0.toml` holds the offset row of the specification on the extracted cell.
+
+RESULTS_DRAWN
 
 ![refladder layout](doc/plots/refladder_layout.png)
 
