@@ -177,3 +177,28 @@ Risers crossing in the channels of stage 0
 ------------------------------------------
 
 The folding tails and degeneration row shared a channel with the folding pair row, and no track order could keep their risers apart. In stage 0 every row has a channel of its own.
+
+Stage 0 tails on the span-over-R current alone
+----------------------------------------------
+
+The design review proposed feeding the stage 0 tails from a copy of the dummy ladder current, so that the stage 0 swing is a fixed fraction of full scale. A scratch run with the stage 0 folding tails on an ideal copy of that current, bleeds still on VBP, let the folder common mode drift between the two laws: the stage 1 tail headroom fell to 39.6 mV at tt and stage 1 did not fold at slow (stage_gains, scratch run). The idea also fails without that drift. A fold pair of stages 1 to 3 switches over about 4nUt, so the product margin of stage k is the preamplifier gain over a range proportional to T, whatever law the stage 0 folding tails follow. A constant stage 0 swing holds the stage 0 margin but leaves stages 1 to 3 moving by 1.54 from slow to fast. Degenerating the fold pairs until the resistor sets their range needs several times the 135 mV of 4nUt at tt, so swings of several volts for a gain of 3. The preamplifier gain was made to rise with T instead.
+
+Crossing slopes spread by the interpolation rings
+-------------------------------------------------
+
+Within one corner the crossing slopes of a gain product spread by 1.16 at stage 1 and 1.39 at stage 2 (stage_gains at tt, commit 865ed05), most of the 1.5 width of the window. The folder nodes of a ring cross about 1.13 times steeper than its interpolated nodes (2.51 to 2.56 against 2.22 to 2.26 at stage 0, tt, probe of a scratch run), because the folder outputs are close to sinusoidal. Halving or doubling the stage 0 ring segments left the stage 1 spread at 1.175 and 1.166, and fold pairs of twice the width left it at 1.16. Folder 0 of each fold stage, which the folder nodes of the previous ring drive, now has its tails, bleeds and load conductance scaled to 0.74. The spreads are 1.03 and 1.08 at tt (stage_gains, commit 6b8a894).
+
+Preamplifier tail law too steep at slow
+---------------------------------------
+
+The first version of the preamplifier tail bias took 6.5 VBP units less 3 units of the dummy loop mirror into two tail units. The VBP units give 0.68 of their tt current at slow, not the 0.71 of the bias core, so the tails fell to 5.65 uA at slow against 13.05 uA at tt, and the products of stages 0 to 2 and 0 to 3 fell to 0.885 and 0.798 of their minima (stage_gains at slow, scratch run). An ideal T cubed law gave 0.903 and 0.980. The bias now takes 9.5 VBP units less 3.125 mirror units into four tail units, about 7.4 uA a tail at slow.
+
+Folding pair degeneration as the centring knob
+----------------------------------------------
+
+With the stage 2 maximum at 0.996 of its window at slow and every minimum at least 1.12 at fast, the stage 0 folding pair degeneration was raised from 6.8 to 7.3 kohm to pull all gains down. It cut the fast margins by 8 % and the slow ones by 4 %, so the stage 3 product fell to 1.006 of its minimum at fast (stage_gains, scratch run). The span share of the preamplifier tail bias was raised by an eighth unit instead, which acts mostly at slow.
+
+End crossings of stage 0 not set by the preamplifier tails
+----------------------------------------------------------
+
+The end preamplifier tails (8.4/2 um) had 0.106 V of Vds against 0.213 V of Vdsat at fast with the input at -0.62 V. With the new tail bias the worst in-range crossing shift at fast was 3.49 mV, and tails three times wider (Vdsat 0.135 V) took it to 2.96 mV (stage0_crossings, commit 6b8a894). Ideal 20 uA tails in their place gave 3.07 mV (scratch run), so the tails no longer set it. The two end crossings move inward by about 2.3 mV beside the common 0.7 mV offset, likely because an end folding pair has a neighbour in its folder on one side only and that neighbour is not fully switched at fast. At slow the shifts grow linearly across the range, from +2.5 to -3.9 mV: 3.50 mV worst before this change (commit 865ed05) and 3.88 mV after, where the lower preamplifier current at slow leaves the two pairs of a preamplifier more unequal. The row stays open.
