@@ -154,3 +154,50 @@ Figures in bold miss their limit. Start-up and the ladder loops hold everywhere,
 * at fast with high passives, the residue reaches 0.79 LSB (0.84 LSB at the locked slow corner).
 
 The causes at these corners were not simulated apart, and none of the misses was mended in this run. The sine64 row was not run at the crossed corners.
+
+Gain window with the preamplifier tail bias
+-------------------------------------------
+
+The stage_gains bench alone was rerun at the crossed corners on commit 6b8a894, whose preamplifier tails follow about T squared over R and whose fold stages have folder 0 scaled to 0.74. The other benches were not rerun there.
+
+.. list-table:: stage_gains at the crossed corners, commit 6b8a894
+   :header-rows: 1
+
+   * - Corner
+     - Over the minima, stages 0 to 3
+     - Over the maxima, stages 0 to 2
+     - Fold tail headroom
+   * - slow_high_supply
+     - 1.36, 1.43, 1.47, 1.54
+     - 0.92, 0.97, **1.05**
+     - 250 mV
+   * - slow_typical_passives
+     - 1.35, 1.39, 1.38, 1.36
+     - 0.91, 0.95, 0.99
+     - 81 mV
+   * - slow_low_passives
+     - 1.35, 1.41, 1.41, 1.42
+     - 0.92, 0.97, **1.02**
+     - **47 mV**
+   * - fast_low_supply
+     - 1.13, 1.15, **1.00**, **0.88**
+     - 0.78, 0.82, 0.76
+     - 150 mV
+   * - fast_cold
+     - 1.35, 1.37, 1.41, 1.54
+     - 0.92, 0.96, **1.05**
+     - 349 mV
+   * - fast_high_passives
+     - 1.17, 1.19, 1.09, **0.95**
+     - 0.80, 0.83, 0.81
+     - 400 mV
+   * - sf
+     - 1.31, 1.33, 1.32, 1.39
+     - 0.89, 0.92, 0.96
+     - 278 mV
+   * - fs
+     - 1.26, 1.34, 1.32, 1.34
+     - 0.86, 0.91, 0.94
+     - 140 mV
+
+The stage 2 minimum at fast_low_supply reads 0.9961. The tail bias follows temperature only, so the corners that cross temperature with process or supply take the rest: cold with a high supply or a fast process raises the stage 2 product by about 5 % over its maximum, and hot with a low supply or high resistors leaves the stage 3 product up to 12 % short. At the locked corners every gain row keeps at least 4 % of margin.

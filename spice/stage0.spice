@@ -53,19 +53,6 @@ xpre7 VDD VSS THP P7 THN N1 prebias A7P A7N stage0_preamp
 xpre8 VDD VSS THP P8 THN N0 prebias A8P A8N stage0_preamp
 xpre9 VDD VSS THP P9 THN NM1 prebias A9P A9N stage0_preamp
 
-* PREAMPLIFIER TAIL BIAS
-* The folding pairs and every later stage switch over an input range proportional to absolute
-* temperature, so the preamplifier gain has to rise with temperature too, or every gain product
-* leaves its window at slow or fast. The tails take 1.7 times a PTAT current less 0.7 times a copy
-* of the dummy ladder's span-over-R current (LOOPBOTTOM), about T squared over R, and the higher gm
-* at hot raises the gain. The span copy is placed here, because the refladder layout script places a
-* fixed list of devices.
-xpresource prebias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=9 mult=9 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ nine VBP units
-xpresourcehalf prebias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ half a unit, 90 uA PTAT in all at tt
-xprespan prebias SPAN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ three units of the dummy loop mirror, 35 uA at tt
-xprespanpart prebias SPAN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58   $ an eighth unit more, trimmed on stage_gains so both window edges keep about 5 % at the corners
-xprediode prebias prebias VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 m=4 mult=4 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ four tail units, so each tail carries a quarter of the 54 uA left at tt
-
 * FOLDING PAIRS
 xfoldm1 VSS AM1P AM1N F2N F2P foldbias stage0_foldpair   $ folder 2, sign +
 xfold0 VSS A0P A0N F0P F0N foldbias stage0_foldpair   $ folder 0, sign -
@@ -183,4 +170,17 @@ xfollow7p VDD VSS R7P TRK TRKB followbias H7P swfollower
 xfollow7n VDD VSS R7N TRK TRKB followbias H7N swfollower
 xfollow8p VDD VSS R8P TRK TRKB followbias H8P swfollower
 xfollow8n VDD VSS R8N TRK TRKB followbias H8N swfollower
+
+* PREAMPLIFIER TAIL BIAS
+* The folding pairs and every later stage switch over an input range proportional to absolute
+* temperature, so the preamplifier gain has to rise with temperature too, or every gain product
+* leaves its window at slow or fast. The tails take 1.7 times a PTAT current less 0.7 times a copy
+* of the dummy ladder's span-over-R current (LOOPBOTTOM), about T squared over R, and the higher gm
+* at hot raises the gain. The span copy is placed here, because the refladder layout script places a
+* fixed list of devices. The block closes the cell so that every older device keeps its mismatch draw.
+xpresource prebias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=9 mult=9 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ nine VBP units
+xpresourcehalf prebias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ half a unit, 90 uA PTAT in all at tt
+xprespan prebias SPAN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ three units of the dummy loop mirror, 35 uA at tt
+xprespanpart prebias SPAN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58   $ an eighth unit more, trimmed on stage_gains so both window edges keep about 5 % at the corners
+xprediode prebias prebias VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 m=4 mult=4 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ four tail units, so each tail carries a quarter of the 54 uA left at tt
 .ends
