@@ -202,3 +202,8 @@ End crossings of stage 0 not set by the preamplifier tails
 ----------------------------------------------------------
 
 The end preamplifier tails (8.4/2 um) had 0.106 V of Vds against 0.213 V of Vdsat at fast with the input at -0.62 V. With the new tail bias the worst in-range crossing shift at fast was 3.49 mV, and tails three times wider (Vdsat 0.135 V) took it to 2.96 mV (stage0_crossings, commit 6b8a894). Ideal 20 uA tails in their place gave 3.07 mV (scratch run), so the tails no longer set it. The two end crossings move inward by about 2.3 mV beside the common 0.7 mV offset, likely because an end folding pair has a neighbour in its folder on one side only and that neighbour is not fully switched at fast. At slow the shifts grow linearly across the range, from +2.5 to -3.9 mV: 3.50 mV worst before this change (commit 865ed05) and 3.88 mV after, where the lower preamplifier current at slow leaves the two pairs of a preamplifier more unequal. The row stays open.
+
+New devices moved the mismatch draws of stage 0
+-----------------------------------------------
+
+With the preamplifier tail bias inserted ahead of the folding pairs, stage0_offset read 3.11 mV at tt against 2.73 mV before (commit 6b8a894). mismatch_stage0 over the same 30 samples kept the ladder and T/H terms to the digit but moved the folding term from 1.60 to 1.87 mV, because the kit draws mismatch in netlist order and every device after the insertion took another draw. A second seed gave 2.33 mV against 2.41 mV for the old netlist. The bias block now closes the stage0 cell, and the same 30 samples give 2.76 mV (mismatch_stage0 and stage0_offset, commit 180056e).
