@@ -52,6 +52,20 @@ proc pairpattern {a b} {
     return $pattern
 }
 
+# Units of four matched devices in ABCDDCBA blocks, a palindrome, so all four centroids fall on
+# its centre. One unit each stays in a plain row.
+proc quadpattern {a b c d} {
+    set count [units $a]
+    foreach other [list $b $c $d] {
+        if {[units $other] != $count} { error "$a and $other differ in unit count" }
+    }
+    if {$count == 1} { return [list $a $b $c $d] }
+    if {$count % 2 != 0} { error "$a has an odd unit count, which cannot be common-centroid" }
+    set pattern {}
+    for {set i 0} {$i < $count / 2} {incr i} { lappend pattern $a $b $c $d $d $c $b $a }
+    return $pattern
+}
+
 # FLOORPLAN
 # Bottom to top, each row with a channel of its own above it: the preamplifier loads, degeneration
 # and tails, the preamplifier input quads, the folding tails and degeneration, the folding pairs,
@@ -69,7 +83,7 @@ proc floorplan {} {
     set quads {}
     set extra {}
     foreach p [instances xinp] {
-        set tail [list - $p/xtailinp $p/xtailrefp $p/xtailinn $p/xtailrefn -]
+        set tail [concat - [quadpattern $p/xtailinp $p/xtailrefp $p/xtailinn $p/xtailrefn] -]
         lappend sources units [list $p/xloadp $p/xloadn] units [list $p/xdegp $p/xdegn] cc [list $tail]
         set outer [pairpattern $p/xinp $p/xrefp]
         set half [expr {[llength $outer] / 2}]
