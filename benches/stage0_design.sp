@@ -14,8 +14,6 @@ ibiasn vdd vbn 10u
 xbiasn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 ibiasp vbp 0 10u
 xbiasp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
-ispan vdd span 25u
-xspan span span 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * HELD INPUT
 * x steps from -0.2 V to +0.2 V with the second track phase
@@ -80,7 +78,7 @@ rtrk trksource trk 50
 rtrkb trkbsource trkb 50
 
 * STAGE 0
-xs vddstage 0 thp thn pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vbn vbp span trk trkb
+xs vddstage 0 thp thn pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vbn vbp trk trkb
 + f0p f0n f1p f1n f2p f2n a1p a1n a4p a4n a7p a7n h0p h0n h1p h1n h2p h2n h3p h3n h4p h4n h5p h5n h6p h6n h7p h7n h8p h8n stage0
 
 * COMPARATOR INPUT LOADS

@@ -13,11 +13,11 @@ xramp vdd_ramp 0 vbn_ramp vbp_ramp bias
 xop vdd_op 0 vbn_op vbp_op bias
 
 * GATE LOADS
-* The gate area on the lines across the chip equals about 305 nfet and 385 pfet unit copies.
-xnload_ramp 0 vbn_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=305 mult=305 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpload_ramp vdd_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 w=16 l=1 m=385 mult=385 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xnload_op 0 vbn_op 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=305 mult=305 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpload_op vdd_op vbp_op vdd_op vdd_op sky130_fd_pr__pfet_01v8 w=16 l=1 m=385 mult=385 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* The gate area on the lines across the chip equals about 500 nfet and 380 pfet unit copies.
+xnload_ramp 0 vbn_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=500 mult=500 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpload_ramp vdd_ramp vbp_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8 w=16 l=1 m=380 mult=380 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xnload_op 0 vbn_op 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 m=500 mult=500 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xpload_op vdd_op vbp_op vdd_op vdd_op sky130_fd_pr__pfet_01v8 w=16 l=1 m=380 mult=380 as=4.64 ad=4.64 ps=32.58 pd=32.58
 
 * READOUT MIRRORS
 xread_ramp read_ramp vbn_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58

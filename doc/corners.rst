@@ -160,7 +160,7 @@ The kick at fast and cold came from the StrongARM input pair and was mended late
 Gain window with the preamplifier tail bias
 -------------------------------------------
 
-The stage_gains bench alone was rerun at the crossed corners on commit 6b8a894, whose preamplifier tails follow about T squared over R and whose fold stages have folder 0 scaled to 0.74. The other benches were not rerun there.
+The stage_gains bench alone was rerun at the crossed corners on commit 6b8a894, whose preamplifier tails follow about T squared over R and whose fold stages have folder 0 scaled to 0.74. The other benches were not rerun there. That tail bias and scaling broke the trim in a mismatch sample at slow and were taken out again (Design failures, "Preamplifier tail bias broke the trim under mismatch"), so the table records an attempt, not the present design.
 
 .. list-table:: stage_gains at the crossed corners, commit 6b8a894
    :header-rows: 1

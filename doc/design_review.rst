@@ -90,7 +90,7 @@ Before any circuit was drawn, the plan was worked through against the specificat
    * - R3.4
      - The constant-gm bias holds gm R but the swing follows the bias current times res_high_po, which moves about 19 % either way, so the gain window moves while the gains stay.
      - risk to sine64 at a corner
-     - Every folding pair switches over a range proportional to T, so the gain products follow the preamplifier gain over T. The preamplifier tails take a PTAT current less a copy of the dummy ladder current, about T squared over R, so the preamplifier gain rises with T. Folder 0 of each fold stage is scaled to 0.74, so the folder nodes of a ring no longer cross more steeply than its interpolated nodes. Feeding stage 0 from the span-over-R current alone was tried and holds only stage 0 (Design failures, "Stage 0 tails on the span-over-R current alone").
+     - The fold stages now hold their gain within about 11 % over the corners. Stage 0's gain is a resistor ratio while its swing is not, and the gain rows stay open until stage 0's gain follows its swing (listed in signoff/pending).
      - stage_gains at every corner
    * - R3.5
      - A stage that does not settle carries part of the previous sample into the next, which no sine bench separates from other errors.

@@ -244,17 +244,17 @@ A copy of the residue deck at slow that also saved the T/H, preamplifier and sou
 Stage 0 tails on the span-over-R current alone
 ----------------------------------------------
 
-The design review proposed feeding the stage 0 tails from a copy of the dummy ladder current, so that the stage 0 swing is a fixed fraction of full scale. A scratch run with the stage 0 folding tails on an ideal copy of that current, bleeds still on VBP, let the folder common mode drift between the two laws: the stage 1 tail headroom fell to 39.6 mV at tt and stage 1 did not fold at slow (stage_gains, scratch run). The idea also fails without that drift. A fold pair of stages 1 to 3 switches over about 4nUt, so the product margin of stage k is the preamplifier gain over a range proportional to T, whatever law the stage 0 folding tails follow. A constant stage 0 swing holds the stage 0 margin but leaves stages 1 to 3 moving by 1.54 from slow to fast. Degenerating the fold pairs until the resistor sets their range needs several times the 135 mV of 4nUt at tt, so swings of several volts for a gain of 3. The preamplifier gain was made to rise with T instead.
+The design review proposed feeding the stage 0 tails from a copy of the dummy ladder current, so that the stage 0 swing is a fixed fraction of full scale. A scratch run with the stage 0 folding tails on an ideal copy of that current, bleeds still on VBP, let the folder common mode drift between the two laws: the stage 1 tail headroom fell to 39.6 mV at tt and stage 1 did not fold at slow (stage_gains, scratch run). The idea also fails without that drift. A fold pair of stages 1 to 3 switches over about 4nUt, so the product margin of stage k is the preamplifier gain over a range proportional to T, whatever law the stage 0 folding tails follow. A constant stage 0 swing holds the stage 0 margin but leaves stages 1 to 3 moving by 1.54 from slow to fast. Degenerating the fold pairs until the resistor sets their range needs several times the 135 mV of 4nUt at tt, so swings of several volts for a gain of 3. The next attempt made the preamplifier gain rise with T instead (below).
 
 Crossing slopes spread by the interpolation rings
 -------------------------------------------------
 
-Within one corner the crossing slopes of a gain product spread by 1.16 at stage 1 and 1.39 at stage 2 (stage_gains at tt, commit 865ed05), most of the 1.5 width of the window. The folder nodes of a ring cross about 1.13 times steeper than its interpolated nodes (2.51 to 2.56 against 2.22 to 2.26 at stage 0, tt, probe of a scratch run), because the folder outputs are close to sinusoidal. Halving or doubling the stage 0 ring segments left the stage 1 spread at 1.175 and 1.166, and fold pairs of twice the width left it at 1.16. Folder 0 of each fold stage, which the folder nodes of the previous ring drive, now has its tails, bleeds and load conductance scaled to 0.74. The spreads are 1.03 and 1.08 at tt (stage_gains, commit 6b8a894).
+Within one corner the crossing slopes of a gain product spread by 1.16 at stage 1 and 1.39 at stage 2 (stage_gains at tt, commit 865ed05), most of the 1.5 width of the window. The folder nodes of a ring cross about 1.13 times steeper than its interpolated nodes (2.51 to 2.56 against 2.22 to 2.26 at stage 0, tt, probe of a scratch run), because the folder outputs are close to sinusoidal. Halving or doubling the stage 0 ring segments left the stage 1 spread at 1.175 and 1.166, and fold pairs of twice the width left it at 1.16. Folder 0 of each fold stage, which the folder nodes of the previous ring drive, had its tails, bleeds and load conductance scaled to 0.74, and the spreads fell to 1.03 and 1.08 at tt (stage_gains, commit 6b8a894). Without the tail bias below, the same scaling met every gain row at tt but left the products of stages 0 to 2 and 0 to 3 at 0.984 and 0.862 of their minima at fast (stage_gains on a scratch copy of commit c78a8ab), worse than the 0.912 and 0.999 without it, so it was taken out with the tail bias.
 
 Preamplifier tail law too steep at slow
 ---------------------------------------
 
-The first version of the preamplifier tail bias took 6.5 VBP units less 3 units of the dummy loop mirror into two tail units. The VBP units give 0.68 of their tt current at slow, not the 0.71 of the bias core, so the tails fell to 5.65 uA at slow against 13.05 uA at tt, and the products of stages 0 to 2 and 0 to 3 fell to 0.885 and 0.798 of their minima (stage_gains at slow, scratch run). An ideal T cubed law gave 0.903 and 0.980. The bias now takes 9.5 VBP units less 3.125 mirror units into four tail units, about 7.4 uA a tail at slow.
+The first version of the preamplifier tail bias took 6.5 VBP units less 3 units of the dummy loop mirror into two tail units. The VBP units give 0.68 of their tt current at slow, not the 0.71 of the bias core, so the tails fell to 5.65 uA at slow against 13.05 uA at tt, and the products of stages 0 to 2 and 0 to 3 fell to 0.885 and 0.798 of their minima (stage_gains at slow, scratch run). An ideal T cubed law gave 0.903 and 0.980. The second version took 9.5 VBP units less 3.125 mirror units into four tail units, about 7.4 uA a tail at slow.
 
 Folding pair degeneration as the centring knob
 ----------------------------------------------
@@ -269,4 +269,10 @@ The end preamplifier tails (8.4/2 um) had 0.106 V of Vds against 0.213 V of Vdsa
 New devices moved the mismatch draws of stage 0
 -----------------------------------------------
 
-With the preamplifier tail bias inserted ahead of the folding pairs, stage0_offset read 3.11 mV at tt against 2.73 mV before (commit 6b8a894). mismatch_stage0 over the same 30 samples kept the ladder and T/H terms to the digit but moved the folding term from 1.60 to 1.87 mV, because the kit draws mismatch in netlist order and every device after the insertion took another draw. A second seed gave 2.33 mV against 2.41 mV for the old netlist. The bias block now closes the stage0 cell, and the same 30 samples give 2.76 mV (mismatch_stage0 and stage0_offset, commit 180056e).
+With the preamplifier tail bias inserted ahead of the folding pairs, stage0_offset read 3.11 mV at tt against 2.73 mV before (commit 6b8a894). mismatch_stage0 over the same 30 samples kept the ladder and T/H terms to the digit but moved the folding term from 1.60 to 1.87 mV, because the kit draws mismatch in netlist order and every device after the insertion took another draw. A second seed gave 2.33 mV against 2.41 mV for the old netlist. With the bias block moved to the end of the stage0 cell, the same 30 samples gave 2.76 mV (mismatch_stage0 and stage0_offset, commit 180056e).
+
+Preamplifier tail bias broke the trim under mismatch
+----------------------------------------------------
+
+The preamplifier tails on 1.7 times a PTAT current less 0.7 times a copy of the dummy ladder current, with folder 0 of the fold stages at 0.74 (commit 180056e, merged as ed265c3), met every gain row at tt, slow and fast with at least 4 % to spare, and sine64 at 1 LSB at every corner. midscale_trim at slow then failed in mismatch sample 3, whose last staircase gave code 41 on nine levels and 40 on the highest, so no 40 to 41 transition could be found (signoff sim of midscale_trim at slow on commit c78a8ab). The same bench passed all five samples with the tail bias and scaling taken out and everything else kept, and failed sample 3 in the same way with only the old comparator put back, so the tail bias was the cause. Run with mismatch (a scratch copy of the configuration with five samples on the gain rows), stage_gains at slow gave the product of stages 0 to 3 between 0.29 and 1.00 of its minimum over five samples, against 1.12 to 1.23 for the old bias. The difference of two currents magnifies the mismatch of the bias core and of the small mirror units, and the preamplifier gain varied by 6.6 % sigma against 2.8 % before, while the design was centred with only 4 % of margin. The tail bias and the folder scaling were taken out, and the gain rows are open again. A bias that follows T squared needs its two terms from large, matched devices and more margin than the 1.5 width of the window leaves after the corners.
+

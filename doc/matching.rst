@@ -137,7 +137,6 @@ Sizes
 * T/H followers: 64 units of the 12/0.18 µm unit at 10 µA instead of 32, 640 µA a side. The unit stays that of the replica followers, so the ladder keeps tracking the T/H. This costs 1.15 mW.
 * Preamplifier input devices: 28/0.7 µm (four fingers) instead of 20/0.5 µm, twice the area at the same W/L. The gate capacitance on each T/H output (11 gates, before the bootstrap of the degenerated sources) grows from 0.5 pF to about 1 pF. Devices of 40/1 µm, four times the area, gave 1.25 mV for the preamplifier term and 2.57 mV in total, but sine64 then had an rms code error of 0.53 LSB and an SFDR of 37.8 dB against 0.25 LSB and 45.8 dB with the release 0.1 stage 0, and a fitted aperture of -160 ps, the mark of a sample that has not settled.
 * Preamplifier tails: 8.4/2 µm at the 14 µA of the 6/1 µm copy, 2.8 times its area. Vdsat rises by 22 mV. Against the 6/1 µm mirror they carry 2.6 % less at fast and 3.3 % more at slow, which moves the preamplifier output by about 14 mV.
-* Preamplifier tails, later: 25.2/2 µm on two fingers, three times the 8.4/2 µm tail, on a bias line of their own that carries about T squared over R (13.2 µA a tail at tt). mismatch_stage0 over the same 30 samples gives 2.76 mV in all, with the preamplifier term at 1.69 mV (1.71 mV before) and the folding term at 1.64 mV (1.60 mV), the latter because the preamplifier gain at tt fell from 2.58 to 2.48.
 * Preamplifier loads: res_high_po 1.41 µm wide and 63.4 µm long (14.9 kΩ, as before), which halves their mismatch and adds about 4 fF to each output.
 * Preamplifier degeneration: 3.3 kΩ instead of 3.2 kΩ, to hold the preamplifier gain at 2.58 from the input.
 * Folding pairs: 12/0.5 µm instead of 8/0.35 µm, twice the area at the same gm. The fold degeneration goes from 6.6 kΩ to 6.8 kΩ to hold the stage 0 gain.

@@ -1,37 +1,33 @@
-.subckt foldstage_folder VDD VSS AP AN BP BN CP CN VBN VBP OUTP OUTN scale=1
+.subckt foldstage_folder VDD VSS AP AN BP BN CP CN VBN VBP OUTP OUTN
 
 * PAIR A, POSITIVE SIGN
 * Each pair sits in its own isolated p-well in deep n-well with its body on the tail, because the
 * body effect would cost up to 50 mV of tail headroom at ss and -40 C.
 xap OUTN AP tail_a tail_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ weak inversion for a low Vgs, L=0.25 for output resistance at 85 C, two fingers share the drain
 xan OUTP AN tail_a tail_a sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ matches xap
-xat tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w={4*scale} l=1 m=5 mult=5 as={1.16*scale} ad={1.16*scale} ps={2*(4*scale+0.29)} pd={2*(4*scale+0.29)}   $ five unit copies times scale, 50 uA sets gm for a gain near 3 behind the ring
+xat tail_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
 
 * PAIR B, NEGATIVE SIGN
 xbp OUTP BP tail_b tail_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
 xbn OUTN BN tail_b tail_b sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
-xbt tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w={4*scale} l=1 m=5 mult=5 as={1.16*scale} ad={1.16*scale} ps={2*(4*scale+0.29)} pd={2*(4*scale+0.29)}   $ five unit copies times scale, 50 uA sets gm for a gain near 3 behind the ring
+xbt tail_b VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
 
 * PAIR C, POSITIVE SIGN
 xcp OUTN CP tail_c tail_c sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
 xcn OUTP CN tail_c tail_c sky130_fd_pr__nfet_01v8_lvt w=40 l=0.25 nf=2 as=11.6 ad=5.8 ps=81.16 pd=40.58   $ same as pair A
-xct tail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w={4*scale} l=1 m=5 mult=5 as={1.16*scale} ad={1.16*scale} ps={2*(4*scale+0.29)} pd={2*(4*scale+0.29)}   $ five unit copies times scale, 50 uA sets gm for a gain near 3 behind the ring
+xct tail_c VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=5 mult=5 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ five unit copies, 50 uA sets gm for a gain near 3 behind the ring
 
 * LOADS AND BLEED SOURCES
-xrp VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l={56.2/scale}   $ 27 kohm over scale, the ring sets most of the load
-xrn VDD OUTN VSS sky130_fd_pr__res_high_po_0p69 l={56.2/scale}   $ matches xrp
-xbleedp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w={16*scale} l=1 m=6 mult=6 as={4.64*scale} ad={4.64*scale} ps={2*(16*scale+0.29)} pd={2*(16*scale+0.29)}   $ six unit copies times scale, 60 of the 75 uA static side current
-xbleedn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w={16*scale} l=1 m=6 mult=6 as={4.64*scale} ad={4.64*scale} ps={2*(16*scale+0.29)} pd={2*(16*scale+0.29)}   $ matches xbleedp
+xrp VDD OUTP VSS sky130_fd_pr__res_high_po_0p69 l=56.2   $ 27 kohm, the ring sets most of the load
+xrn VDD OUTN VSS sky130_fd_pr__res_high_po_0p69 l=56.2   $ matches xrp
+xbleedp OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 mult=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ six unit copies, 60 of the 75 uA static side current
+xbleedn OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=6 mult=6 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ matches xbleedp
 .ends
 
 .subckt foldstage VDD VSS I0P I0N I1P I1N I2P I2N I3P I3N I4P I4N I5P I5N I6P I6N I7P I7N I8P I8N VBN VBP TRK TRKB F0P F0N F1P F1N F2P F2N H0P H0N H1P H1N H2P H2N H3P H3N H4P H4N H5P H5N H6P H6N H7P H7N H8P H8N
 
 * FOLDERS
-* Folder 0 takes the folder nodes of the previous ring, whose slope at a crossing is about 1.13 times
-* that of the interpolated nodes that drive folders 1 and 2. Its tails, bleeds and load conductance are
-* scaled by 0.74 so all three folders cross with about the same slope, because that spread, compounded
-* over the stages, took most of the 1.5 width of the gain window.
-xfold0 VDD VSS I0P I0N I3P I3N I6P I6N VBN VBP F0P F0N foldstage_folder scale=0.74
+xfold0 VDD VSS I0P I0N I3P I3N I6P I6N VBN VBP F0P F0N foldstage_folder
 xfold1 VDD VSS I1P I1N I4P I4N I7P I7N VBN VBP F1P F1N foldstage_folder
 xfold2 VDD VSS I2P I2N I5P I5N I8P I8N VBN VBP F2P F2N foldstage_folder
 

@@ -1,4 +1,4 @@
-.subckt stage0_preamp VDD VSS INP REFP INN REFN VTAIL OUTP OUTN
+.subckt stage0_preamp VDD VSS INP REFP INN REFN VBN OUTP OUTN
 
 * INPUT PAIRS
 * Each preamplifier compares through four input devices, so their threshold mismatch enters four times.
@@ -15,10 +15,10 @@ xdegn sinn srefn VSS sky130_fd_pr__res_high_po_0p69 l=5.9   $ matches xdegp
 
 * SPLIT TAILS
 * A tail difference needs half of it through the degeneration, an offset of half the difference times 3.3 kohm.
-xtailinp sinp VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ three times the 8.4/2 tail, so Vdsat at fast is 77 mV lower and the end tails stay nearer saturation
-xtailrefp srefp VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ matches xtailinp
-xtailinn sinn VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ matches xtailinp
-xtailrefn srefn VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ matches xtailinp
+xtailinp sinp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ 14 uA as the 6/1 copy of release 0.1 at tt, 2.8 times its area; Vdsat 22 mV higher
+xtailrefp srefp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
+xtailinn sinn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
+xtailrefn srefn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=8.4 l=2 as=2.44 ad=2.44 ps=17.38 pd=17.38   $ matches xtailinp
 
 * LOADS
 xloadp VDD OUTP VSS sky130_fd_pr__res_high_po_1p41 l=63.4   $ 14.9 kohm, 29 uA puts the output near 1.37 V; the wider body and smaller head halve the 0.5 % mismatch of a 0.69 um load
@@ -37,21 +37,21 @@ xtailleft sleft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=3 mult=3 as=3.48 
 xtailright sright VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=3 mult=3 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ matches xtailleft
 .ends
 
-.subckt stage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP SPAN TRK TRKB
+.subckt stage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP TRK TRKB
 + F0P F0N F1P F1N F2P F2N A1P A1N A4P A4N A7P A7N H0P H0N H1P H1N H2P H2N H3P H3N H4P H4N H5P H5N H6P H6N H7P H7N H8P H8N
 
 * PREAMPLIFIERS
-xprem1 VDD VSS THP PM1 THN N9 prebias AM1P AM1N stage0_preamp
-xpre0 VDD VSS THP P0 THN N8 prebias A0P A0N stage0_preamp
-xpre1 VDD VSS THP P1 THN N7 prebias A1P A1N stage0_preamp
-xpre2 VDD VSS THP P2 THN N6 prebias A2P A2N stage0_preamp
-xpre3 VDD VSS THP P3 THN N5 prebias A3P A3N stage0_preamp
-xpre4 VDD VSS THP P4 THN N4 prebias A4P A4N stage0_preamp
-xpre5 VDD VSS THP P5 THN N3 prebias A5P A5N stage0_preamp
-xpre6 VDD VSS THP P6 THN N2 prebias A6P A6N stage0_preamp
-xpre7 VDD VSS THP P7 THN N1 prebias A7P A7N stage0_preamp
-xpre8 VDD VSS THP P8 THN N0 prebias A8P A8N stage0_preamp
-xpre9 VDD VSS THP P9 THN NM1 prebias A9P A9N stage0_preamp
+xprem1 VDD VSS THP PM1 THN N9 VBN AM1P AM1N stage0_preamp
+xpre0 VDD VSS THP P0 THN N8 VBN A0P A0N stage0_preamp
+xpre1 VDD VSS THP P1 THN N7 VBN A1P A1N stage0_preamp
+xpre2 VDD VSS THP P2 THN N6 VBN A2P A2N stage0_preamp
+xpre3 VDD VSS THP P3 THN N5 VBN A3P A3N stage0_preamp
+xpre4 VDD VSS THP P4 THN N4 VBN A4P A4N stage0_preamp
+xpre5 VDD VSS THP P5 THN N3 VBN A5P A5N stage0_preamp
+xpre6 VDD VSS THP P6 THN N2 VBN A6P A6N stage0_preamp
+xpre7 VDD VSS THP P7 THN N1 VBN A7P A7N stage0_preamp
+xpre8 VDD VSS THP P8 THN N0 VBN A8P A8N stage0_preamp
+xpre9 VDD VSS THP P9 THN NM1 VBN A9P A9N stage0_preamp
 
 * FOLDING PAIRS
 xfoldm1 VSS AM1P AM1N F2N F2P foldbias stage0_foldpair   $ folder 2, sign +
@@ -170,17 +170,4 @@ xfollow7p VDD VSS R7P TRK TRKB followbias H7P swfollower
 xfollow7n VDD VSS R7N TRK TRKB followbias H7N swfollower
 xfollow8p VDD VSS R8P TRK TRKB followbias H8P swfollower
 xfollow8n VDD VSS R8N TRK TRKB followbias H8N swfollower
-
-* PREAMPLIFIER TAIL BIAS
-* The folding pairs and every later stage switch over an input range proportional to absolute
-* temperature, so the preamplifier gain has to rise with temperature too, or every gain product
-* leaves its window at slow or fast. The tails take 1.7 times a PTAT current less 0.7 times a copy
-* of the dummy ladder's span-over-R current (LOOPBOTTOM), about T squared over R, and the higher gm
-* at hot raises the gain. The span copy is placed here, because the refladder layout script places a
-* fixed list of devices. The block closes the cell so that every older device keeps its mismatch draw.
-xpresource prebias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=9 mult=9 as=4.64 ad=4.64 ps=32.58 pd=32.58   $ nine VBP units
-xpresourcehalf prebias VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ half a unit, 90 uA PTAT in all at tt
-xprespan prebias SPAN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 m=3 mult=3 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ three units of the dummy loop mirror, 35 uA at tt
-xprespanpart prebias SPAN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58   $ an eighth unit more, trimmed on stage_gains so both window edges keep about 5 % at the corners
-xprediode prebias prebias VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=2 m=4 mult=4 as=7.31 ad=3.65 ps=51.56 pd=25.78   $ four tail units, so each tail carries a quarter of the 54 uA left at tt
 .ends

@@ -88,7 +88,8 @@ The machine needs ngspice 45 with libngspice, Magic, the SKY130 PDK under `$PDK_
 ```
 make sim      # sine64 at tt: codes in build/signoff/docfin.sim.sine64/spec/sine64/tt/codes.txt
 make layout   # Magic batch runs of layout/*.tcl into build/layout
-make test     # pytest, the layout, then signoff run on every configuration in signoff/
+make extract  # Magic's extraction of both cells, reduced into build/reduced for the benches
+make test     # pytest, the layout and its extraction, then signoff run on every configuration in signoff/ at once
 make crossed  # outside CI: each block's shortest bench at the crossed corners of corners/crossed.toml
 ```
 
