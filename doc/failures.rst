@@ -276,3 +276,8 @@ Preamplifier tail bias broke the trim under mismatch
 
 The preamplifier tails on 1.7 times a PTAT current less 0.7 times a copy of the dummy ladder current, with folder 0 of the fold stages at 0.74 (commit 180056e, merged as ed265c3), met every gain row at tt, slow and fast with at least 4 % to spare, and sine64 at 1 LSB at every corner. midscale_trim at slow then failed in mismatch sample 3, whose last staircase gave code 41 on nine levels and 40 on the highest, so no 40 to 41 transition could be found (signoff sim of midscale_trim at slow on commit c78a8ab). The same bench passed all five samples with the tail bias and scaling taken out and everything else kept, and failed sample 3 in the same way with only the old comparator put back, so the tail bias was the cause. Run with mismatch (a scratch copy of the configuration with five samples on the gain rows), stage_gains at slow gave the product of stages 0 to 3 between 0.29 and 1.00 of its minimum over five samples, against 1.12 to 1.23 for the old bias. The difference of two currents magnifies the mismatch of the bias core and of the small mirror units, and the preamplifier gain varied by 6.6 % sigma against 2.8 % before, while the design was centred with only 4 % of margin. The tail bias and the folder scaling were taken out, and the gain rows are open again. A bias that follows T squared needs its two terms from large, matched devices and more margin than the 1.5 width of the window leaves after the corners.
 
+
+Extracted refladder moved the offset draw past the limit
+--------------------------------------------------------
+
+With the extracted refladder in the converter's configuration, the .ci/run of commit 2c78e79 gave stage0_offset_sigma at 3.10 mV over its 30 samples, against 2.73 mV on the same stage 0 with the schematic refladder (signoff sim of stage0_offset at tt on commit 2c78e79 less the refladder layout key), and the ladder divider term at 0.33 mV against 0.27 mV. The kit draws mismatch in netlist order, and the extraction lists and groups the ladder's devices differently, so every later device took another draw. Every other row kept its status. The sigma of 30 samples carries about 13 % of sampling error, and the design sits near 2.9 mV against its 2.4 mV target, so the figure can land on either side of 3 mV. The converter keeps the schematic refladder until the offset reaches its design target.
