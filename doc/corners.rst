@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners tt, slow and fast put process, supply, temperature and the passives at their matching ends. The crossed corners below cross them, and the shortest bench of each block was run once at each, outside CI, with ``make crossed`` (``corners/crossed.toml``). The figures come from that run on commit d58ac30, whose netlists are those of the CI run in the README, on the schematic. It took 66 CPU-minutes.
+The locked corners tt, slow and fast put process, supply, temperature and the passives at their matching ends. The crossed corners below cross them, and the shortest bench of each block was run once at each, outside CI, with ``make crossed`` (``corners/crossed.toml``). The figures come from that run on commit 4aabc43, whose netlists are those of the CI run in the README, on the schematic. It took 63 CPU-minutes. A first run on commit d58ac30, before the comparator change, gave the same figures except the kick, which reached 17.7 mV at fast and cold and 11.4 mV at fast with high passives, and residues within 0.04 LSB of these.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -81,7 +81,7 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.00, **1.18**, **1.34**
      - 251 mV
      - 2.6 mV
-     - **0.68 LSB**
+     - **0.65 LSB**
    * - slow_typical_passives
      - 0.008 %
      - 79.8 deg
@@ -89,8 +89,8 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.47, 1.51, 1.35, 1.50
      - 1.00, **1.16**, **1.27**
      - 82 mV
-     - 3.3 mV
-     - **0.39 LSB**
+     - 3.7 mV
+     - **0.37 LSB**
    * - slow_low_passives
      - 0.002 %
      - 81.1 deg
@@ -98,7 +98,7 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.46, 1.50, 1.34, 1.51
      - 0.99, **1.16**, **1.27**
      - **48 mV**
-     - 3.2 mV
+     - 3.5 mV
      - 0.12 LSB
    * - fast_low_supply
      - 0 %
@@ -107,7 +107,7 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.05, 1.09, **0.77**, **0.76**
      - 0.73, 0.87, 0.71
      - 143 mV
-     - 2.7 mV
+     - 2.6 mV
      - 0.18 LSB
    * - fast_cold
      - 0 %
@@ -116,8 +116,8 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.42, 1.43, 1.32, 1.58
      - 0.97, **1.10**, **1.24**
      - 348 mV
-     - **17.7 mV**
-     - 0.09 LSB
+     - 5.0 mV
+     - 0.08 LSB
    * - fast_high_passives
      - 0 %
      - 81.1 deg
@@ -125,8 +125,8 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.14, 1.19, **0.93**, **0.99**
      - 0.78, 0.92, 0.84
      - 393 mV
-     - **11.4 mV**
-     - **0.79 LSB**
+     - 5.4 mV
+     - **0.76 LSB**
    * - sf
      - 0 %
      - 80.6 deg
@@ -134,8 +134,8 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.34, 1.35, 1.19, 1.41
      - 0.91, **1.04**, **1.11**
      - 272 mV
-     - 2.8 mV
-     - **0.41 LSB**
+     - 2.7 mV
+     - **0.40 LSB**
    * - fs
      - 0 %
      - 80.7 deg
@@ -143,19 +143,18 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - 1.32, 1.37, 1.20, 1.36
      - 0.89, **1.07**, **1.13**
      - 140 mV
-     - 2.6 mV
-     - **0.43 LSB**
+     - 2.7 mV
+     - **0.41 LSB**
 
 Figures in bold miss their limit. Start-up and the ladder loops hold everywhere, and stage 0 keeps all eleven crossings. The rows that miss here are the rows that miss at the locked corners, and each is on the pending list. Where a corner is worse than the locked ones:
 
 * at fast with low supply, the gain products of stages 0 to 2 and 0 to 3 fall to 0.77 and 0.76 of their window minima (0.91 and 1.00 at the locked fast corner), and the stage 0 crossings shift by up to 6.4 mV (4.2 mV);
 * at slow with low passives, the least fold tail headroom is 48 mV (108 mV at the locked slow corner, whose passives are high);
-* at fast and cold, the comparator kick reaches 17.7 mV (12.0 mV at the locked fast corner);
-* at fast with high passives, the residue reaches 0.79 LSB (0.84 LSB at the locked slow corner).
+* at fast with high passives, the residue reaches 0.76 LSB (0.82 LSB at the locked slow corner).
 
-The causes at these corners were not simulated apart, and none of the misses was mended in this run. The sine64 row was not run at the crossed corners.
+The causes at these corners were not simulated apart, and none of these misses is mended yet. The sine64 row was not run at the crossed corners.
 
-The kick at fast and cold came from the StrongARM input pair and was mended later. With the smaller pair and its neutralisation devices, strobe_kick alone gives 5.0 mV at fast and cold and 5.4 mV at fast with high passives (``signoff sim corners/crossed.toml strobe_kick --corner fast_cold`` and ``--corner fast_high_passives``). The other figures of the table were not run again.
+The kick at fast and cold came from the StrongARM input pair, and the smaller pair with its neutralisation devices mended it (Design failures, "Stage 3 comparator inputs kicked before the decision at fast").
 
 Gain window with the preamplifier tail bias
 -------------------------------------------
