@@ -48,9 +48,10 @@ layout:
 	$(MAGIC) layout/stage0.tcl
 
 # Magic's extraction of each drawn cell, and the reduced netlist that the benches simulate
+DRAWN := refladder stage0
 extract:
-	signoff extract -D reduced= signoff/refladder.toml refladder
-	signoff extract -D reduced= signoff/stage0.toml stage0
 	mkdir -p build/reduced
-	python3 scripts/reduce_extraction.py build/extracted/refladder.spice build/reduced/refladder.spice
-	python3 scripts/reduce_extraction.py build/extracted/stage0.spice build/reduced/stage0.spice
+	set -e; for cell in $(DRAWN); do \
+	  signoff extract -D reduced= signoff/$$cell.toml $$cell; \
+	  python3 scripts/reduce_extraction.py build/extracted/$$cell.spice build/reduced/$$cell.spice; \
+	done
