@@ -20,7 +20,7 @@ vinn comp_n 0 1.399
 vclk clk_source 0 pulse(0 1.8 1n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
 
-xgen vdd_clock 0 clk 0 pa pab pb pbb stba stbb clockgen
+xgen vdd_clock 0 clk 0 pa pab pb pbb stba stbb eqb clockgen
 
 * LOADS
 * 36 follower switch sets on PA and PAB (stages 0 and 2), 18 on PB and PBB (stage 1).

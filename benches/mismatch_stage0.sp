@@ -43,7 +43,7 @@ xbias vdd 0 vbn vbp bias
 xth vdd 0 inp inn trk trkb vbp thp thn th
 xladder vdd 0 vrefp vrefn trim0 trim1 trim2 trim3 trim4 vbn vbp pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9
 + looptop looptop loopbottom loopbottom refladder
-xstage0 vdd 0 thp thn pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vbn vbp trk trkb f0p f0n f1p f1n f2p f2n a1p a1n a4p a4n a7p a7n h0p h0n h1p h1n h2p h2n h3p h3n h4p h4n h5p h5n h6p h6n h7p h7n h8p h8n stage0
+xstage0 vdd 0 thp thn pm1 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 nm1 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 vbn vbp trk trkb vdd f0p f0n f1p f1n f2p f2n a1p a1n a4p a4n a7p a7n h0p h0n h1p h1n h2p h2n h3p h3n h4p h4n h5p h5n h6p h6n h7p h7n h8p h8n stage0
 
 * NEXT STAGE AND COMPARATORS AS LOADS
 xstage1 vdd 0 h0p h0n h1p h1n h2p h2n h3p h3n h4p h4n h5p h5n h6p h6n h7p h7n h8p h8n vbn vbp trk trkb g0p g0n g1p g1n g2p g2n k0p k0n k1p k1n k2p k2n k3p k3n k4p k4n k5p k5n k6p k6n k7p k7n k8p k8n foldstage

@@ -10,7 +10,14 @@ xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp
 xpb OUT B mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ matches xpa
 .ends
 
-.subckt clockgen VDD VSS CLK TRACK PA PAB PB PBB STBA STBB
+.subckt clockgen_nand VDD VSS A B OUT wn=2 wp=2
+xna OUT A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ two in series, twice the inverter's nfet
+xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ matches xna
+xpa OUT A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ width set per instance
+xpb OUT B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ matches xpa
+.ends
+
+.subckt clockgen VDD VSS CLK TRACK PA PAB PB PBB STBA STBB EQB
 
 * INPUT
 * CLK goes straight into the PB gate, so the sampling edge passes three gates only.
@@ -50,6 +57,13 @@ xsa2 VDD VSS stba_pre STBA clockgen_inv wn=6 wp=12   $ 0.3 pF of comparator cloc
 xsb1 VDD VSS pb_pre stbb_pre clockgen_inv wn=1.5 wp=3   $ same as xsa1
 xsb2 VDD VSS stbb_pre STBB clockgen_inv wn=6 wp=12   $ same as xsa2
 
+* STAGE 0 EQUALIZE
+* EQB is low while PB is high and PA low, which is the clocked hold phase of stage 0 after its
+* comparators have decided. TRACK holds PA high, so EQB stays high in track mode.
+xeq1 VDD VSS PB PAB eq_pre clockgen_nand wn=1 wp=1   $ light load on the phase lines
+xeq2 VDD VSS eq_pre eq_mid clockgen_inv wn=1 wp=2   $ fanout near 4
+xeq3 VDD VSS eq_mid EQB clockgen_inv wn=4 wp=8   $ 14 equalizer gates and their route
+
 * CLOCK LINE WIRING
 cwpa PA VSS 0.2p   $ about 0.2 pF of route per phase line
 cwpab PAB VSS 0.2p
@@ -57,4 +71,5 @@ cwpb PB VSS 0.2p
 cwpbb PBB VSS 0.2p
 cwstba STBA VSS 0.2p
 cwstbb STBB VSS 0.2p
+cweqb EQB VSS 0.1p   $ stage 0 only
 .ends

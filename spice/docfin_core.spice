@@ -12,7 +12,7 @@
 
 * BIAS AND CLOCKS
 xbias VDD VSS VBN VBP bias
-xclock VDD VSS CLK TRACK PA PAB PB PBB STBA STBB clockgen
+xclock VDD VSS CLK TRACK PA PAB PB PBB STBA STBB EQB clockgen
 
 * TRACK-AND-HOLD AND REFERENCES
 xth VDD VSS INP INN PB PBB VBP THP THN th
@@ -45,7 +45,7 @@ cwn8 N8 VSS 20f $ tap route to its preamplifier
 cwn9 N9 VSS 20f $ tap route to its preamplifier
 
 * FOLDING STAGES
-xstage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP PA PAB S0F0P S0F0N S0F1P S0F1N S0F2P S0F2N A1P A1N A4P A4N A7P A7N S0H0P S0H0N S0H1P S0H1N S0H2P S0H2N S0H3P S0H3N S0H4P S0H4N S0H5P S0H5N S0H6P S0H6N S0H7P S0H7N S0H8P S0H8N stage0
+xstage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP PA PAB EQB S0F0P S0F0N S0F1P S0F1N S0F2P S0F2N A1P A1N A4P A4N A7P A7N S0H0P S0H0N S0H1P S0H1N S0H2P S0H2N S0H3P S0H3N S0H4P S0H4N S0H5P S0H5N S0H6P S0H6N S0H7P S0H7N S0H8P S0H8N stage0
 xstage1 VDD VSS S0H0P S0H0N S0H1P S0H1N S0H2P S0H2N S0H3P S0H3N S0H4P S0H4N S0H5P S0H5N S0H6P S0H6N S0H7P S0H7N S0H8P S0H8N VBN VBP PB PBB S1F0P S1F0N S1F1P S1F1N S1F2P S1F2N S1H0P S1H0N S1H1P S1H1N S1H2P S1H2N S1H3P S1H3N S1H4P S1H4N S1H5P S1H5N S1H6P S1H6N S1H7P S1H7N S1H8P S1H8N foldstage
 xstage2 VDD VSS S1H0P S1H0N S1H1P S1H1N S1H2P S1H2N S1H3P S1H3N S1H4P S1H4N S1H5P S1H5N S1H6P S1H6N S1H7P S1H7N S1H8P S1H8N VBN VBP PA PAB S2F0P S2F0N S2F1P S2F1N S2F2P S2F2N S2H0P S2H0N S2H1P S2H1N S2H2P S2H2N S2H3P S2H3N S2H4P S2H4N S2H5P S2H5N S2H6P S2H6N S2H7P S2H7N S2H8P S2H8N foldstage
 xstage3 VDD VSS S2H0P S2H0N S2H1P S2H1N S2H2P S2H2N S2H3P S2H3N S2H4P S2H4N S2H5P S2H5N S2H6P S2H6N S2H7P S2H7N S2H8P S2H8N VBN VBP S3F0P S3F0N S3F1P S3F1N S3F2P S3F2N foldlast

@@ -37,7 +37,7 @@ xtailleft sleft VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=3 mult=3 as=3.48 
 xtailright sright VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 m=3 mult=3 as=3.48 ad=3.48 ps=24.58 pd=24.58   $ matches xtailleft
 .ends
 
-.subckt stage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP TRK TRKB
+.subckt stage0 VDD VSS THP THN PM1 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 NM1 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 VBN VBP TRK TRKB EQB
 + F0P F0N F1P F1N F2P F2N A1P A1N A4P A4N A7P A7N H0P H0N H1P H1N H2P H2N H3P H3N H4P H4N H5P H5N H6P H6N H7P H7N H8P H8N
 
 * PREAMPLIFIERS
@@ -170,4 +170,24 @@ xfollow7p VDD VSS R7P TRK TRKB followbias H7P swfollower
 xfollow7n VDD VSS R7N TRK TRKB followbias H7N swfollower
 xfollow8p VDD VSS R8P TRK TRKB followbias H8P swfollower
 xfollow8n VDD VSS R8N TRK TRKB followbias H8N swfollower
+
+* EQUALIZERS
+* Each pfet shorts a preamplifier or folder output pair in the clocked hold phase of stage 0, so
+* that every sample starts from zero and carries none of the previous one. A single device between
+* the two sides couples its gate edges into both alike. They close the cell, because the kit draws
+* mismatch in netlist order.
+xeqam1 AM1P EQB AM1N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ about 1.5 kohm at the 1.37 V output level, a few fF on each output
+xeqa0 A0P EQB A0N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa1 A1P EQB A1N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa2 A2P EQB A2N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa3 A3P EQB A3N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa4 A4P EQB A4N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa5 A5P EQB A5N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa6 A6P EQB A6N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa7 A7P EQB A7N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa8 A8P EQB A8N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqa9 A9P EQB A9N VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ matches xeqam1
+xeqf0 F0P EQB F0N VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ about 0.8 kohm against the 15.9 kohm loads and the ring
+xeqf1 F1P EQB F1N VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches xeqf0
+xeqf2 F2P EQB F2N VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58   $ matches xeqf0
 .ends
