@@ -18,6 +18,16 @@ namespace eval lay {
     variable riseup 1       ;# 1 when the row being drawn lies below its channel
     variable substrate VSS  ;# body net of devices outside deep n-well
     variable wellnet VDD    ;# net of the n-well ring around a deep n-well
+    variable toptracks {}   ;# patterns of nets whose tracks go, in this order, to the top of a channel
+    variable bottomtracks {} ;# the same for the bottom of a channel
+    variable nearjumpers {} ;# patterns of nets whose jumpers stand on the upper of two disjoint tracks
+    variable edgejumpers {} ;# patterns of nets whose jumpers stand at x = edgex, outside the devices
+    variable edgex -2.0
+    variable quiet {}       ;# patterns of nets whose risers no jumper of another net runs along
+    variable matched {}     ;# {nets rows}, tracks of nets in the channel of a row take their common extent (every row if none)
+    variable padding {}     ;# {net row length} lengthens the track of net in the channel of row
+    variable packed {}      ;# patterns of nets that share lanes with nets of the same role
+    variable packgap 6.0    ;# least gap between tracks in one lane before jumpers stretch them
 }
 
 # Coordinates are in um. Magic's internal unit is 5 nm.
@@ -753,10 +763,37 @@ proc lay::slot {net} {
 
 proc lay::sensitive {net} {
     variable sensitive
-    foreach pattern $sensitive {
+    return [matches $sensitive $net]
+}
+
+proc lay::matches {patterns net} {
+    foreach pattern $patterns {
         if {[string match $pattern $net]} { return 1 }
     }
     return 0
+}
+
+# Nets of bottomtracks in the order of its patterns, the others in alphabetical order, then those of
+# toptracks in the order of its patterns.
+proc lay::laneorder {nets} {
+    variable toptracks
+    variable bottomtracks
+    set sorted [lsort -dictionary $nets]
+    set order {}
+    foreach pattern $bottomtracks {
+        foreach net $sorted {
+            if {[string match $pattern $net] && [lsearch -exact $order $net] < 0} { lappend order $net }
+        }
+    }
+    foreach net $sorted {
+        if {![matches $toptracks $net] && [lsearch -exact $order $net] < 0} { lappend order $net }
+    }
+    foreach pattern $toptracks {
+        foreach net $sorted {
+            if {[string match $pattern $net] && [lsearch -exact $order $net] < 0} { lappend order $net }
+        }
+    }
+    return $order
 }
 
 proc lay::channelheight {nets} {
@@ -811,41 +848,107 @@ proc lay::channel {rows ybase nets} {
     variable pins
     variable risers
     variable tracks
-    set nets [trackorder $rows $ybase [lsort -dictionary $nets]]
-    set y [expr {$ybase + 0.5 - [slot [lindex $nets 0]] / 2.0}]
-    set below 0.0
-    foreach net $nets {
-        set y [expr {$y + ($below + [slot $net]) / 2.0}]
-        set below [slot $net]
-        set xmin 1e9
-        set xmax -1e9
-        foreach p $pins {
-            lassign $p r n x yp layer
-            if {[lsearch -exact $rows $r] < 0 || $n ne $net} continue
+    variable packed
+    set nets [trackorder $rows $ybase [laneorder $nets]]
 
-            # metal1 pins put via2 0.6 um beside via1, towards the track
-            set ypin $yp
-            if {$layer eq "metal1"} { set yp [expr {$yp + ($y > $yp ? 0.6 : -0.6)}] }
-            if {$layer ne "metal3"} { via2 $x $yp }
-            set ymid [expr {($yp + $y) / 2.0}]
-            set reach [expr {max(abs($y - $yp) / 2.0, 0.35)}]
-            paint metal3 [expr {$x - 0.2}] [expr {$ymid - $reach}] [expr {$x + 0.2}] [expr {$ymid + $reach}]
-            via2 $x $y
-            lappend risers [list $net $x [expr {min($ymid - $reach, $y - 0.2)}] [expr {max($ymid + $reach, $y + 0.2)}]]
-            if {$layer eq "metal1"} {
-                paint metal2 [expr {$x - 0.2}] $ypin [expr {$x + 0.2}] $yp
-                via1 $x $ypin
-            }
-            set xmin [expr {min($xmin, $x)}]
-            set xmax [expr {max($xmax, $x)}]
-        }
-        if {$xmin > $xmax} { error "net $net has no pin in rows $rows" }
-        lappend tracks($net) [list $y $xmin $xmax]
+    # pin extent of every net
+    foreach net $nets {
+        set xmin($net) 1e9
+        set xmax($net) -1e9
     }
     foreach p $pins {
-        lassign $p r n
-        if {[lsearch -exact $rows $r] >= 0 && [lsearch -exact $nets $n] < 0} {
-            error "net $n of row $r has no track"
+        lassign $p r n x
+        if {[lsearch -exact $rows $r] < 0} continue
+        if {![info exists xmin($n)]} { error "net $n of row $r has no track" }
+        set xmin($n) [expr {min($xmin($n), $x)}]
+        set xmax($n) [expr {max($xmax($n), $x)}]
+    }
+
+    # lanes, shared by packed nets of one role in different instances (A0P and A1P) that keep
+    # packgap apart, so that jumpers stretch them alike
+    variable packgap
+    set lanes {}
+    foreach net $nets {
+        if {$xmin($net) > $xmax($net)} { error "net $net has no pin in rows $rows" }
+        set found -1
+        if {[matches $packed $net]} {
+            for {set i 0} {$i < [llength $lanes]} {incr i} {
+                set free 1
+                foreach other [lindex $lanes $i] {
+                    if {[packkey $other] ne [packkey $net] || ($xmin($net) < $xmax($other) + $packgap && $xmax($net) > $xmin($other) - $packgap)} {
+                        set free 0
+                        break
+                    }
+                }
+                if {$free} { set found $i; break }
+            }
+        }
+        if {$found < 0} {
+            lappend lanes [list $net]
+        } else {
+            lset lanes $found [concat [lindex $lanes $found] [list $net]]
+        }
+    }
+
+    set y [expr {$ybase + 0.5}]
+    set below 0.0
+    set height 0.3
+    set first 1
+    foreach lane $lanes {
+        set slot 0.0
+        foreach net $lane { set slot [expr {max($slot, [slot $net])}] }
+        if {$first} {
+            set y [expr {$y - $slot / 2.0}]
+            set first 0
+        }
+        set y [expr {$y + ($below + $slot) / 2.0}]
+        set below $slot
+        set height [expr {$height + $slot}]
+        foreach net $lane {
+            foreach p $pins {
+                lassign $p r n x yp layer
+                if {[lsearch -exact $rows $r] < 0 || $n ne $net} continue
+
+                # metal1 pins put via2 0.6 um beside via1, towards the track
+                set ypin $yp
+                if {$layer eq "metal1"} { set yp [expr {$yp + ($y > $yp ? 0.6 : -0.6)}] }
+                if {$layer ne "metal3"} { via2 $x $yp }
+                set ymid [expr {($yp + $y) / 2.0}]
+                set reach [expr {max(abs($y - $yp) / 2.0, 0.35)}]
+                paint metal3 [expr {$x - 0.2}] [expr {$ymid - $reach}] [expr {$x + 0.2}] [expr {$ymid + $reach}]
+                via2 $x $y
+                lappend risers [list $net $x [expr {min($ymid - $reach, $y - 0.2)}] [expr {max($ymid + $reach, $y + 0.2)}]]
+                if {$layer eq "metal1"} {
+                    paint metal2 [expr {$x - 0.2}] $ypin [expr {$x + 0.2}] $yp
+                    via1 $x $ypin
+                }
+            }
+            lappend tracks($net) [list $y $xmin($net) $xmax($net) $rows]
+        }
+    }
+    return $height
+}
+
+proc lay::packkey {net} {
+    return [regsub -all {m?[0-9]+} $net "#"]
+}
+
+# Tracks that share a lane must stay apart after jumpers and matching have stretched them.
+proc lay::lanecheck {} {
+    variable tracks
+    set all {}
+    foreach net [array names tracks] {
+        foreach t $tracks($net) {
+            lassign $t y x1 x2
+            lappend all [list $net $y $x1 $x2]
+        }
+    }
+    foreach a $all {
+        lassign $a net y x1 x2
+        foreach b $all {
+            lassign $b other yb b1 b2
+            if {$other eq $net || abs($y - $yb) > 0.005} continue
+            if {$x1 < $b2 + 1.0 && $x2 > $b1 - 1.0} { error "tracks of $net ($x1 to $x2) and $other ($b1 to $b2) meet at y = $y" }
         }
     }
 }
@@ -859,21 +962,37 @@ proc lay::channel {rows ybase nets} {
 proc lay::join {labelled} {
     variable tracks
     variable ports
+    variable nearjumpers
+    variable edgejumpers
+    variable edgex
     set jumpers {}
     foreach net [lsort -dictionary [array names tracks]] {
         set sorted [lsort -real -index 0 $tracks($net)]
         for {set i 0} {$i < [llength $sorted] - 1} {incr i} {
-            lassign [lindex $sorted $i] ylow a1 a2
-            lassign [lindex $sorted [expr {$i + 1}]] yhigh b1 b2
+            lassign [lindex $sorted $i] ylow a1 a2 arows
+            lassign [lindex $sorted [expr {$i + 1}]] yhigh b1 b2 brows
             set lo [expr {max($a1, $b1)}]
             set hi [expr {min($a2, $b2)}]
-            set x [jumperx $net [expr {min($lo, $hi)}] [expr {max($lo, $hi)}] $ylow $yhigh $jumpers]
+
+            # A jumper at the near end of the upper track stretches the lower one instead, which keeps
+            # a net off the tracks of a channel that it barely uses.
+            if {[matches $edgejumpers $net]} {
+                set x [jumperx $net $edgex $edgex $ylow $yhigh $jumpers]
+            } elseif {$lo > $hi && [matches $nearjumpers $net]} {
+                set near [expr {$b1 > $a2 ? $b1 : $b2}]
+                set x [jumperx $net $near $near $ylow $yhigh $jumpers]
+            } else {
+                set x [jumperx $net [expr {min($lo, $hi)}] [expr {max($lo, $hi)}] $ylow $yhigh $jumpers]
+            }
             lappend jumpers [list $net $x $ylow $yhigh]
-            lset sorted $i [list $ylow [expr {min($a1, $x)}] [expr {max($a2, $x)}]]
-            lset sorted [expr {$i + 1}] [list $yhigh [expr {min($b1, $x)}] [expr {max($b2, $x)}]]
+            lset sorted $i [list $ylow [expr {min($a1, $x)}] [expr {max($a2, $x)}] $arows]
+            lset sorted [expr {$i + 1}] [list $yhigh [expr {min($b1, $x)}] [expr {max($b2, $x)}] $brows]
         }
         set tracks($net) $sorted
     }
+    match
+    pad
+    lanecheck
 
     # The metal3 pads are widened to the minimum area.
     foreach jumper $jumpers {
@@ -897,6 +1016,61 @@ proc lay::join {labelled} {
         box values [u [expr {$x1 - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x1 + 0.2}]] [u [expr {$y + 0.2}]]
         label $net c metal2
         if {$port >= 0} { port make [expr {$port + 1}] }
+    }
+}
+
+# The tracks of a matched group in one channel take the extent of all of them, so that the nets
+# run the same length beside the same neighbours.
+proc lay::match {} {
+    variable tracks
+    variable matched
+    foreach entry $matched {
+        lassign $entry group only
+        set extent [dict create]
+        foreach net $group {
+            if {![info exists tracks($net)]} { error "matched net $net has no track" }
+            foreach t $tracks($net) {
+                lassign $t y x1 x2 rows
+                if {[llength $only] > 0 && [lsearch -exact $only $rows] < 0} continue
+                if {[dict exists $extent $rows]} {
+                    lassign [dict get $extent $rows] lo hi
+                    dict set extent $rows [list [expr {min($lo, $x1)}] [expr {max($hi, $x2)}]]
+                } else {
+                    dict set extent $rows [list $x1 $x2]
+                }
+            }
+        }
+        foreach net $group {
+            set stretched {}
+            foreach t $tracks($net) {
+                lassign $t y x1 x2 rows
+                if {[dict exists $extent $rows]} { lassign [dict get $extent $rows] x1 x2 }
+                lappend stretched [list $y $x1 $x2 $rows]
+            }
+            set tracks($net) $stretched
+        }
+    }
+}
+
+# Lengthens a track at its right end, where a lighter net of a matched group gains capacitance.
+proc lay::pad {} {
+    variable tracks
+    variable padding
+    foreach entry $padding {
+        lassign $entry net row length
+        if {![info exists tracks($net)]} { error "padded net $net has no track" }
+        set found 0
+        set padded {}
+        foreach t $tracks($net) {
+            lassign $t y x1 x2 rows
+            if {[lsearch -exact $rows $row] >= 0} {
+                set x2 [expr {$x2 + $length}]
+                set found 1
+            }
+            lappend padded [list $y $x1 $x2 $rows]
+        }
+        if {!$found} { error "$net has no track in the channel of row $row" }
+        set tracks($net) $padded
     }
 }
 
@@ -929,6 +1103,13 @@ proc lay::jumperfree {net x ylow yhigh jumpers} {
         foreach y [list $ylow $yhigh] {
             if {$y1 < $y + 0.55 && $y2 > $y - 0.55} { return 0 }
         }
+    }
+
+    # metal4 kept off the risers of quiet nets along the whole jumper
+    variable quiet
+    foreach riser $risers {
+        lassign $riser other xr y1 y2
+        if {$other ne $net && [matches $quiet $other] && abs($x - $xr) < 3.0 && $y1 < $yhigh && $y2 > $ylow} { return 0 }
     }
 
     # metal4 against other jumpers, of this net too unless on the same line

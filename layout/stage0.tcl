@@ -96,12 +96,21 @@ proc floorplan {} {
     set foldsources {}
     set pairs {}
     set isolated {}
+    set equalizers {}
     foreach f [instances xleft] {
         set tail [concat - [pairpattern $f/xtailleft $f/xtailright] -]
         set column {}
         set preamp [string map {xfold xpre} $f]
         if {[lsearch -exact [instances xinp] $preamp] >= 0} { set column [list under $preamp/xinp] }
         lappend foldsources {*}$column cc [list $tail] units [list $f/xdeg]
+
+        # The equalizer of a preamplifier stands left of its folding pair, where the gate straps of
+        # the pair bring the preamplifier outputs to the channel.
+        set equalizer [string map {xpre xeqa} $preamp]
+        if {[llength $column] > 0 && [info exists lay::netlist($equalizer)]} {
+            lappend equalizers $equalizer
+            lappend column fet [list $equalizer]
+        }
 
         # A pair with its bodies on its sources needs two isolated wells, which cannot interleave.
         if {[lay::isolated $f/xleft]} {
@@ -117,32 +126,52 @@ proc floorplan {} {
     if {[llength $isolated] > 0} { lappend pairrow fet $isolated }
 
     set folderloads {}
+    set folderequalizers {}
+    set folderrow {}
     set bleeds {}
     set ring {}
     foreach name $lay::order {
         if {[string first / $name] >= 0} continue
         if {[string match xload* $name]} { lappend folderloads $name }
+        if {[string match xeqf* $name]} { lappend folderequalizers $name }
         if {[string match xbleed* $name]} { lappend bleeds $name }
         if {[string match xring* $name]} { lappend ring $name }
     }
 
-    set followers [instances xfollow]
+    # The followers of the folder outputs stand in the row of the folder loads and the ring, between
+    # them, so every folder output runs from its load to its ring tap past the same followers. The
+    # others fill two rows with the two followers of a pair side by side, which puts both under the
+    # same clock risers.
+    set folderfollowers {}
     set followrows {{} {}}
+    set ringfollowers {}
+    foreach f [instances xfollow] {
+        if {[lsearch -exact {0 3 6} [string range $f end-1 end-1]] >= 0} {
+            lappend folderfollowers $f
+        } else {
+            lappend ringfollowers $f
+        }
+    }
     set i 0
-    foreach f $followers {
-        set r [expr {$i < ([llength $followers] + 1) / 2 ? 0 : 1}]
+    foreach f [concat $folderfollowers $ringfollowers] {
         set named [list $f/xpass $f/xclamp $f/xstop $f/xsink $f/xhold $f/xfollow]
-        lset followrows $r [concat [lindex $followrows $r] \
-            [list fet [lrange $named 0 3] mim [list $f/xhold] fet [list $f/xfollow]] [leftovers $f $named]]
+        set entry [concat [list fet [lrange $named 0 3] mim [list $f/xhold] fet [list $f/xfollow]] [leftovers $f $named]]
+        if {$i < [llength $folderfollowers]} {
+            lappend folderrow {*}$entry
+        } else {
+            set r [expr {$i - [llength $folderfollowers] < [llength $ringfollowers] / 2 ? 0 : 1}]
+            lset followrows $r [concat [lindex $followrows $r] $entry]
+        }
         incr i
     }
 
+    set named [concat $folderloads $folderequalizers $ring $bleeds $equalizers]
     return [list \
         $sources \
         $quads \
         [concat $foldsources $extra] \
         $pairrow \
-        [concat [list units $folderloads res $ring] [leftovers "" [concat $folderloads $ring $bleeds]]] \
+        [concat [list units $folderloads fet $folderequalizers] $folderrow [list res $ring] [leftovers "" $named]] \
         [list fet $bleeds] \
         [lindex $followrows 0] \
         [lindex $followrows 1]]
@@ -164,6 +193,40 @@ proc draw {root} {
     # wide slots.
     set lay::sensitive {F\[0-9\]* R\[0-9\]* TH?}
 
+    # The clock lines run at the top of every channel between VDD and VSS, which shield them from
+    # the signal tracks and from the drain straps of the row above. The follower bias line takes the
+    # bottom track in the follower channels, because the clock gate straps of the followers below
+    # run along it. A ring tap or folder output reaches its follower on a jumper at the follower,
+    # because a track stretched along a follower channel runs under the clock risers.
+    set lay::bottomtracks {followbias}
+    set lay::toptracks {VBN VBP foldbias foldmirror VDD EQB TRKB TRK VSS}
+    set lay::nearjumpers {F\[0-9\]* R\[0-9\]*}
+
+    # The clock lines change channels right of the follower rows, where no signal jumper runs,
+    # because a jumper between two followers passes nearer one of them.
+    set lay::edgejumpers {EQB TRK TRKB}
+    set lay::edgex 720.0
+    set lay::quiet {EQB TRK TRKB}
+
+    # Nets of one column share lanes with those of the other columns.
+    set lay::packed {A* P* N* xpre* xfold* xfollow*}
+    set lay::packgap 10.0
+
+    # The six folder outputs run the same length beside the folding pairs and in the folder row, and
+    # the two nets of a preamplifier output or ring tap pair run the same length in every channel.
+    set lay::matched [list {{F0P F0N F1P F1N F2P F2N} {3 4}}]
+
+    # Folder 1 has three folding pairs and 7.5 bleed units against five and 13.5, about 46 fF less
+    # of its own at tt, so its tracks run on to the right edge in three channels.
+    set lay::padding {{F1P 3 95} {F1N 3 95} {F1P 4 195} {F1N 4 195} {F1P 5 355} {F1N 5 355}}
+    foreach name $lay::order {
+        if {[regexp {^xeqa(m?[0-9]+)$} $name -> k]} { lappend lay::matched [list [list A[string toupper $k]P A[string toupper $k]N] {}] }
+        if {[regexp {^xring([0-9]+)$} $name -> k] && $k < 9} {
+            set tap [lindex [lindex [lay::device $name] 0] 1]
+            if {[string match R*P $tap]} { lappend lay::matched [list [list $tap [string range $tap 0 end-1]N] {}] }
+        }
+    }
+
     # ROWS
     # Every row rises to a channel of its own above it. Rows sharing a channel, as in refladder, put
     # risers of both rows at the same places so often here that no track order keeps them apart.
@@ -175,8 +238,8 @@ proc draw {root} {
         lappend drawn {*}$names
         set ybase [expr {$ytop + 0.2}]
         set nets [lay::rownets $row VSS]
-        lay::channel [list $index] $ybase $nets
-        set ybottom [expr {$ybase + [lay::channelheight $nets] + 0.2}]
+        set height [lay::channel [list $index] $ybase $nets]
+        set ybottom [expr {$ybase + $height + 0.2}]
         incr index
     }
 
