@@ -2,6 +2,10 @@
 import sys
 
 M3W = 4
+REPLICA = 16  # follower units a ladder end, a quarter of the T/H follower
+# A trim unit is one device for every eight replica units, so the step holds with the replica gm. Wider devices
+# would fall into other model bins of the kit, whose currents do not scale with w.
+TRIMUNIT = REPLICA // 8
 UNW = 1.0
 UPW = 4.0
 M3LVT = False
@@ -43,12 +47,13 @@ def main(out):
         L.append(f"xr{low}under {low}bottom {side}M1 VSS {RH} $ half segment below the bottom point")
         L.append("")
         L.append(f"* {side} REPLICA FOLLOWERS")
-        L.append(pfet(f"xf{low}top", "VSS", "VREFP", f"{low}top", f"{low}top", 12, 0.18, 8)
+        current = f"{REPLICA * 10} uA, the T/H source scaled by a quarter"
+        L.append(pfet(f"xf{low}top", "VSS", "VREFP", f"{low}top", f"{low}top", 12, 0.18, REPLICA)
                  + " $ a quarter of the T/H follower at its density")
-        L.append(pfet(f"xf{low}bottom", "VSS", "VREFN", f"{low}bottom", f"{low}bottom", 12, 0.18, 8)
+        L.append(pfet(f"xf{low}bottom", "VSS", "VREFN", f"{low}bottom", f"{low}bottom", 12, 0.18, REPLICA)
                  + " $ a quarter of the T/H follower at its density")
-        L.append(pfet(f"xi{low}top", f"{low}top", "VBP", "VDD", "VDD", 16, 1, 8) + " $ 80 uA, the T/H source scaled by a quarter")
-        L.append(pfet(f"xi{low}bottom", f"{low}bottom", "VBP", "VDD", "VDD", 16, 1, 8) + " $ 80 uA, the T/H source scaled by a quarter")
+        L.append(pfet(f"xi{low}top", f"{low}top", "VBP", "VDD", "VDD", 16, 1, REPLICA) + f" $ {current}")
+        L.append(pfet(f"xi{low}bottom", f"{low}bottom", "VBP", "VDD", "VDD", 16, 1, REPLICA) + f" $ {current}")
         L.append("")
         L.append(f"* {side} LADDER CURRENT")
         L.append(pfet(f"xl{low}source", f"{side}9", "LOOPTOPB", "VDD", "VDD", 16, 0.5, 4) + " $ twice the dummy current, 50 uA")
@@ -81,7 +86,8 @@ def main(out):
     L.append("")
     L.append("* TRIM INVERTERS")
     L.append("* Trim moves the replica currents instead of the replica gates, because no sink can pull current")
-    L.append("* from a gate node near VREFN (0.05 V). Each unit shifts its ladder by about 0.8 mV at tt.")
+    L.append("* from a gate node near VREFN (0.05 V). Each trim unit shifts its ladder by about 0.8 mV at tt,")
+    L.append(f"* and is {TRIMUNIT} devices in parallel, one for every eight replica follower units.")
     for i in range(5):
         L.append(pfet(f"xtrimp{i}", f"trimbar{i}", f"TRIM{i}", "VDD", "VDD", 0.84, 0.15) + " $ static logic")
         L.append(nfet(f"xtrimn{i}", f"trimbar{i}", f"TRIM{i}", "VSS", 0.42, 0.15) + " $ static logic")
@@ -93,22 +99,22 @@ def main(out):
             L.append(f"* TRIM {side} {end.upper()}")
             for i in range(5):
                 if side == "P":
-                    L.append(pfet(f"xt{node}{i}", f"{node}bit{i}", "VBP", "VDD", "VDD", UPW, ULP, 2 ** i)
+                    L.append(pfet(f"xt{node}{i}", f"{node}bit{i}", "VBP", "VDD", "VDD", UPW, ULP, TRIMUNIT * 2 ** i)
                              + (" $ 1 trim unit pushed" if i == 0 else f" $ {2 ** i} trim units pushed"))
                     L.append(pfet(f"xs{node}{i}", node, f"trimbar{i}", f"{node}bit{i}", "VDD", 1, 0.15)
                              + " $ switch, small beside the source")
                 else:
                     L.append(nfet(f"xs{node}{i}", node, f"TRIM{i}", f"{node}bit{i}", 1, 0.15)
                              + " $ switch, small beside the sink")
-                    L.append(nfet(f"xt{node}{i}", f"{node}bit{i}", "VBN", "VSS", UNW, ULN, 2 ** i)
+                    L.append(nfet(f"xt{node}{i}", f"{node}bit{i}", "VBN", "VSS", UNW, ULN, TRIMUNIT * 2 ** i)
                              + (" $ 1 trim unit pulled" if i == 0 else f" $ {2 ** i} trim units pulled"))
             if side == "P":
-                L.append(nfet(f"xfix{node}", node, "VBN", "VSS", UNW, ULN, 14) + " $ mid-code return, 14 units")
-                L.append(nfet(f"xfix{node}part", node, "VBN", "VSS", round(UNW * FRACP, 3), ULN)
+                L.append(nfet(f"xfix{node}", node, "VBN", "VSS", UNW, ULN, TRIMUNIT * 14) + " $ mid-code return, 14 units")
+                L.append(nfet(f"xfix{node}part", node, "VBN", "VSS", round(UNW * FRACP, 3), ULN, TRIMUNIT)
                          + " $ rest of the return, short of 16 units by the mid-code offset")
             else:
-                L.append(pfet(f"xfix{node}", node, "VBP", "VDD", "VDD", UPW, ULP, 14) + " $ mid-code return, 14 units")
-                L.append(pfet(f"xfix{node}part", node, "VBP", "VDD", "VDD", round(UPW * FRACN, 3), ULP)
+                L.append(pfet(f"xfix{node}", node, "VBP", "VDD", "VDD", UPW, ULP, TRIMUNIT * 14) + " $ mid-code return, 14 units")
+                L.append(pfet(f"xfix{node}part", node, "VBP", "VDD", "VDD", round(UPW * FRACN, 3), ULP, TRIMUNIT)
                          + " $ rest of the return, short of 16 units by the mid-code offset")
     L.append("")
     L.append(".ends refladder")
