@@ -66,14 +66,20 @@ Estimates use the kit's threshold coefficients (nfet_01v8 3.36 mV·µm, pfet_01v
      - Figure, release 0.1 sizes
      - Estimate, resized
      - Figure, resized
+     - Estimate, 16-unit replicas
+     - Figure, 16-unit replicas
    * - Ladder and replica followers
      - 2.4
      - 2.25
      - 1.5
      - 1.56
+     - 1.1
+     - 1.05
    * - T/H followers and sources
      - 1.09
      - 1.19
+     - 0.77
+     - 0.84
      - 0.77
      - 0.84
    * - Preamplifier pairs, tails and loads
@@ -81,9 +87,13 @@ Estimates use the kit's threshold coefficients (nfet_01v8 3.36 mV·µm, pfet_01v
      - 2.64
      - 1.75
      - 1.71
+     - 1.75
+     - 1.71
    * - Folding pairs and tails, folder loads, bleeds (ring not estimated)
      - 2.6
      - 2.18
+     - 1.8
+     - 1.60
      - 1.8
      - 1.60
    * - Total (offset_mv)
@@ -91,8 +101,10 @@ Estimates use the kit's threshold coefficients (nfet_01v8 3.36 mV·µm, pfet_01v
      - 3.93
      -
      - 2.72
+     -
+     - 2.38
 
-The release 0.1 column was run on commit 47b7848 (release 0.1 sizes with mult equal to m, ladder half segments on 1.41 µm res_high_po). The resized column includes the ladder's 5.73 µm half segments and the bleed sources of the corner work as they stood in the working tree at the time of the run. The ladder's own bench gives a tap difference of 1.24 mV sigma (``signoff sim signoff/docfin.toml mismatch_ladder --corner tt -j 2 --samples 30``, figure ladder_mid_mv), 1.30 mV at the input, of which the divider is 0.27 mV (ladder_divider_mv) and the rest the replica followers. stage0_offset over the same 30 seeds gives the same total as mismatch_stage0.
+The release 0.1 column was run on commit 47b7848 (release 0.1 sizes with mult equal to m, ladder half segments on 1.41 µm res_high_po). The resized column includes the ladder's 5.73 µm half segments and the bleed sources of the corner work as they stood in the working tree at the time of the run. The 16-unit column is commit 01061a5, which changes only the refladder (see Replica followers below), so the other three terms repeat the resized column draw for draw. The resized column was repeated on its parent commit 392345e and gave the same terms and 2.73 mV in total. The ladder's own bench gives a tap difference of 1.24 mV sigma with 8-unit replicas and 0.84 mV with 16 units (``signoff sim signoff/docfin.toml mismatch_ladder --corner tt -j 2 --samples 30``, figure ladder_mid_mv), of which the divider is 0.27 mV (ladder_divider_mv) and the rest the replica followers. stage0_offset over the same 30 seeds gives the same total as mismatch_stage0.
 
 Group by group
 --------------
@@ -166,12 +178,71 @@ Results after the resizing, each from its own run:
      - 45.6 mV at tt, 185 mV at slow
      - mismatch_stage0 without samples, figure tail_margin_mv
 
-The 2.4 mV target is not met. What remains is led by the preamplifier input devices (about 1.5 mV), the replica followers (1.56 mV) and the bleed sources (about 1.3 mV). The preamplifier input devices cannot grow further until the T/H outputs and the ladder taps settle the larger gate load. Two changes outside stage 0's own devices would reach the target:
+With these sizes the 2.4 mV target was not met. What remained was led by the preamplifier input devices (about 1.5 mV), the replica followers (1.56 mV) and the bleed sources (about 1.3 mV). The preamplifier input devices cannot grow further until the T/H outputs and the ladder taps settle the larger gate load, so the replica followers were enlarged next.
 
-* replica followers of more units (32 units a ladder end instead of 8) would bring the ladder term to about 0.8 mV;
-* bleed sources of longer units, fed from a diode of the same unit as the folding tails are.
+Replica followers
+-----------------
 
-By the estimates the two together would bring the total to about 2.1 mV.
+Each ladder end has a replica follower of 16 units of the T/H follower unit (pfet_01v8 12/0.18 µm at 10 µA), fed by a source of 16 units of the T/H source unit (16/1 µm), a quarter of the 64-unit T/H follower. The first cut had 8 units. The replicas keep the current density of the T/H follower, so the ladder ends still track the held signal over corners and temperature.
+
+The midscale tap difference P4 - N4 follows the mean of the two P replicas less the mean of the two N replicas. The kit's coefficient gives 1.00 mV for 16 units (5.86 mV·µm over sqrt(12·0.18·16) µm), 1.05 mV at the input, and with the divider about 1.1 mV.
+
+The trim moves each ladder end by a current into its replica, so a step is the trim current over the replica gm. With twice the gm, every trim device is doubled in count (a trim unit is now two devices of the first cut's size), and the mid-code returns are doubled with them. The step and the range stay those of the architecture. Wider devices of the same length would not have done this, because the kit's models are binned by width (see Design failures, "Trim units doubled in width").
+
+.. list-table:: Refladder figures at tt with 8 and 16 replica units
+   :header-rows: 1
+
+   * - Figure
+     - 8 units
+     - 16 units
+     - Run
+   * - Stage 0 offset sigma, 30 samples, schematic
+     - 2.73 mV
+     - 2.38 mV
+     - ``signoff sim signoff/docfin.toml stage0_offset --corner tt -j 2``
+   * - Ladder term of mismatch_stage0
+     - 1.56 mV
+     - 1.05 mV
+     - ``signoff sim signoff/docfin.toml mismatch_stage0 --corner tt -j 2 --samples 30``
+   * - ladder_mid_mv, ladder_divider_mv
+     - 1.24 mV, 0.27 mV
+     - 0.84 mV, 0.27 mV
+     - ``signoff sim signoff/docfin.toml mismatch_ladder --corner tt -j 2 --samples 30``
+   * - Trim step, range from code 16
+     - 1.602 mV, -25.4 to +24.2 mV
+     - 1.607 mV, -25.5 to +24.3 mV
+     - benches/refladder.sp with ``ngspice -b`` from benches/
+   * - Ladder full scale against the T/H, worst of four ends
+     - 1.36 mV
+     - 1.51 mV
+     - benches/refladder.sp
+   * - Refladder supply current
+     - 514 µA
+     - 888 µA
+     - benches/refladder.sp
+   * - Ladder loop phase margin, tt, slow, fast, schematic
+     - 80.7, 78.7, 82.7 deg
+     - 80.7, 78.6, 82.7 deg
+     - ``signoff sim signoff/docfin.toml ladder_loop --corner tt,slow,fast -j 2``
+   * - Ladder loop phase margin, tt, slow, fast, extracted
+     - 74.9, 72.9, 77.2 deg
+     - 74.0, 72.3, 76.4 deg
+     - ``signoff run signoff/refladder.toml``
+   * - sine64 power_mw, max_error_lsb
+     - 10.6 mW, 1 LSB
+     - 11.28 mW, 1 LSB (rms 0.33 LSB)
+     - ``signoff sim signoff/docfin.toml sine64 --corner tt -j 2``
+
+The 8-unit figures of mismatch_stage0 and the refladder bench were run on commit 392345e, ladder_mid_mv is the figure of the budget above, and the rest come from the ``.ci/run`` of commit 5ec1d71. The 16-unit figures are from commit 01061a5 and its layout commit 1894d98. The replicas and the doubled trim add about 0.67 mW at tt (374 µA at 1.8 V, refladder bench), close to the 0.68 mW by which sine64 power rose, and leave 0.72 mW below the 12 mW of the power row.
+
+Doubling the replicas again (32 units) would bring the ladder term to about 0.8 mV and the total to about 2.3 mV by the estimates, but it would cost about 1.3 mW more, which the 12 mW of the power row does not leave. What remains is led by the preamplifier term (1.71 mV) and the folding level (1.60 mV, of which the bleed sources are about 1.3 mV). Bleed sources of longer units, fed from a diode of the same unit as the folding tails are, are the next step.
+
+Extracted refladder
+-------------------
+
+With the extracted refladder (build/reduced/refladder.spice) in the converter's configuration, stage0_offset gives 2.61 mV over the same 30 samples. That run was made on a scratch copy of signoff/docfin.toml with a ``[[cell]]`` entry for refladder (``signoff sim SCRATCH stage0_offset --corner tt -j 2 --out build/offset/s0off``). mismatch_stage0 on the same copy (``signoff sim SCRATCH mismatch_stage0 --corner tt -j 2 --samples 30``) splits it into 0.97 mV of ladder, 0.84 mV of T/H, 2.09 mV of preamplifier and 1.82 mV of folding level. The ladder term is close to the schematic's, but the stage 0 terms are not, although stage 0 is the same schematic in both runs.
+
+The kit draws the mismatch of each instance in netlist order. The reduced extraction keeps the six shorted end dummies of the resistor rows (res_high_po with all three terminals on VSS), which the schematic does not have, so every block after the refladder receives other draws. The T/H, which comes before it, keeps its term exactly. A second scratch copy whose refladder extraction had the six dummies taken out gave the schematic's stage 0 terms within 0.01 mV (1.71 mV and 1.61 mV against 1.71 mV and 1.60 mV), a ladder term of 1.16 mV from the draws reordered inside the refladder, and 2.20 mV in total. The 2.38, 2.61 and 2.20 mV are therefore three draws of the same design, and their spread is the sampling error of 30 samples (about 13 %) that the 2.4 mV target allows for.
 
 Tail headroom
 -------------
