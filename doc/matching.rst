@@ -232,6 +232,10 @@ The trim moves each ladder end by a current into its replica, so a step is the t
      - 10.6 mW, 1 LSB
      - 11.28 mW, 1 LSB (rms 0.33 LSB)
      - ``signoff sim signoff/docfin.toml sine64 --corner tt -j 2``
+   * - midscale_trim error_after_lsb
+     - 0.1 LSB at most (5 samples)
+     - 0 and 0.1 LSB (2 samples)
+     - ``signoff sim signoff/docfin.toml midscale_trim --corner tt -j 2 --samples 2``
 
 The 8-unit figures of mismatch_stage0 and the refladder bench were run on commit 392345e, ladder_mid_mv is the figure of the budget above, and the rest come from the ``.ci/run`` of commit 5ec1d71. The 16-unit figures are from commit 01061a5 and its layout commit 1894d98. The replicas and the doubled trim add about 0.67 mW at tt (374 µA at 1.8 V, refladder bench), close to the 0.68 mW by which sine64 power rose, and leave 0.72 mW below the 12 mW of the power row.
 
