@@ -94,6 +94,12 @@ def reduce(lines, limit, ground):
             key, params = transistor(fields)
             fingers.setdefault(key, []).append(params)
         elif word.startswith("x") and len(fields) >= 4:
+            model = next((i for i, field in enumerate(fields) if field.startswith("sky130_fd_pr__")), None)
+            if model is None:
+                raise ExtractionError(f"unread line: {line}")
+            if model > 2 and len(set(fields[1:model])) == 1:
+                counts["shorted dropped"] += 1
+                continue
             body.append(line)
         else:
             raise ExtractionError(f"unread line: {line}")

@@ -1,6 +1,6 @@
-.subckt clockgen_inv VDD VSS IN OUT wn=1 wp=2
-xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ width set per instance
-xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ twice the nfet for equal edges
+.subckt clockgen_inv VDD VSS IN OUT wn=1 wp=2 l=0.15
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={l} as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ width set per instance
+xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={l} as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ twice the nfet for equal edges
 .ends
 
 .subckt clockgen_nor VDD VSS A B OUT wn=1 wp=4
@@ -10,11 +10,13 @@ xpa mid A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp
 xpb OUT B mid VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ matches xpa
 .ends
 
-.subckt clockgen_nand VDD VSS A B OUT wn=2 wp=2
-xna OUT A mid VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ two in series, twice the inverter's nfet
-xnb mid B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ matches xna
+.subckt clockgen_nand3 VDD VSS A B C OUT wn=3 wp=2
+xna OUT A mid1 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ three in series, three times the inverter's nfet
+xnb mid1 B mid2 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ matches xna
+xnc mid2 C VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}   $ matches xna
 xpa OUT A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ width set per instance
 xpb OUT B VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ matches xpa
+xpc OUT C VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}   $ matches xpa
 .ends
 
 .subckt clockgen VDD VSS CLK TRACK PA PAB PB PBB STBA STBB EQB
@@ -58,9 +60,18 @@ xsb1 VDD VSS pb_pre stbb_pre clockgen_inv wn=1.5 wp=3   $ same as xsa1
 xsb2 VDD VSS stbb_pre STBB clockgen_inv wn=6 wp=12   $ same as xsa2
 
 * STAGE 0 EQUALIZE
-* EQB is low while PB is high and PA low, which is the clocked hold phase of stage 0 after its
-* comparators have decided. TRACK holds PA high, so EQB stays high in track mode.
-xeq1 VDD VSS PB PAB eq_pre clockgen_nand wn=1 wp=1   $ light load on the phase lines
+* EQB is low for about 2 ns while PB is high and PA low, so stage 0 is reset after its comparators
+* have decided and then tracks the T/H for the rest of the phase. The delays are long-channel
+* inverters, slower at slow where the comparators decide later. TRACK holds PB high, so the end
+* delay keeps EQB high in track mode.
+xeqstart1 VDD VSS PB eq_s1 clockgen_inv wn=0.42 wp=0.84 l=0.5   $ about 0.5 ns to eq_start at tt
+xeqstart2 VDD VSS eq_s1 eq_start clockgen_inv wn=0.42 wp=0.84 l=0.5   $ matches xeqstart1
+xeqend1 VDD VSS eq_start eq_e1 clockgen_inv wn=0.42 wp=0.84 l=1   $ about 2.6 ns more to eq_end_b at tt
+xeqend2 VDD VSS eq_e1 eq_e2 clockgen_inv wn=0.42 wp=0.84 l=1   $ matches xeqend1
+xeqend3 VDD VSS eq_e2 eq_e3 clockgen_inv wn=0.42 wp=0.84 l=1   $ matches xeqend1
+xeqend4 VDD VSS eq_e3 eq_e4 clockgen_inv wn=0.42 wp=0.84 l=1   $ matches xeqend1
+xeqend5 VDD VSS eq_e4 eq_end_b clockgen_inv wn=0.42 wp=0.84 l=1   $ matches xeqend1
+xeq1 VDD VSS eq_start eq_end_b PAB eq_pre clockgen_nand3 wn=1.5 wp=1   $ light load on PAB
 xeq2 VDD VSS eq_pre eq_mid clockgen_inv wn=1 wp=2   $ fanout near 4
 xeq3 VDD VSS eq_mid EQB clockgen_inv wn=4 wp=8   $ 14 equalizer gates and their route
 

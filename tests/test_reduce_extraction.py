@@ -42,6 +42,12 @@ def test_shorted_dummy_dropped(reduced):
     assert not any("900" in line for line in reduced)
 
 
+def test_shorted_resistor_dummy_dropped(reduced):
+    # the kit draws mismatch in netlist order, so a dummy the schematic lacks would shift later draws
+    assert not any("l=10.5" in line for line in reduced)
+    assert sum("res_high_po" in line for line in reduced) == 2
+
+
 def test_small_coupling_goes_to_ground_on_both_nets(reduced):
     grounds = {fields[1]: float(fields[3]) for fields in (line.split() for line in reduced if line.startswith("cg"))}
     assert grounds["OUTP"] == pytest.approx(0.4e-15)
