@@ -28,6 +28,11 @@ namespace eval lay {
     variable padding {}     ;# {net row length} lengthens the track of net in the channel of row
     variable packed {}      ;# patterns of nets that share lanes with nets of the same role
     variable packgap 6.0    ;# least gap between tracks in one lane before jumpers stretch them
+    variable bussed {}      ;# patterns of nets whose channel tracks are stubs joined by a metal5 bus
+    variable buses          ;# bussed net -> y of its metal5 bus
+    array set buses {}
+    variable stubgap 40.0   ;# pins of a bussed net further apart in one channel get stubs of their own
+    variable droppitch 5.0  ;# least distance of a bus drop to the jumpers and drops of other nets
 }
 
 # Coordinates are in um. Magic's internal unit is 5 nm.
@@ -64,6 +69,12 @@ proc lay::via3 {x y} {
     square metal3 $x $y 0.2
     square metal4 $x $y 0.2
     square via3 $x $y 0.16
+}
+
+proc lay::via4 {x y} {
+    square metal4 $x $y 0.59
+    square metal5 $x $y 0.8
+    square via4 $x $y 0.59
 }
 
 # NETLIST
@@ -849,6 +860,7 @@ proc lay::channel {rows ybase nets} {
     variable risers
     variable tracks
     variable packed
+    variable bussed
     set nets [trackorder $rows $ybase [laneorder $nets]]
 
     # pin extent of every net
@@ -923,10 +935,41 @@ proc lay::channel {rows ybase nets} {
                     via1 $x $ypin
                 }
             }
-            lappend tracks($net) [list $y $xmin($net) $xmax($net) $rows]
+            if {[matches $bussed $net]} {
+                foreach stub [stubs $rows $net] {
+                    lappend tracks($net) [concat $y $stub [list $rows]]
+                }
+            } else {
+                lappend tracks($net) [list $y $xmin($net) $xmax($net) $rows]
+            }
         }
     }
     return $height
+}
+
+# Pin extents of a bussed net in the rows of a channel, split wherever two pins lie more than
+# stubgap apart.
+proc lay::stubs {rows net} {
+    variable pins
+    variable stubgap
+    set xs {}
+    foreach p $pins {
+        lassign $p r n x
+        if {$n eq $net && [lsearch -exact $rows $r] >= 0} { lappend xs $x }
+    }
+    set xs [lsort -real $xs]
+    set stubs {}
+    set first [lindex $xs 0]
+    set last $first
+    foreach x [lrange $xs 1 end] {
+        if {$x - $last > $stubgap} {
+            lappend stubs [list $first $last]
+            set first $x
+        }
+        set last $x
+    }
+    lappend stubs [list $first $last]
+    return $stubs
 }
 
 proc lay::packkey {net} {
@@ -965,8 +1008,9 @@ proc lay::join {labelled} {
     variable nearjumpers
     variable edgejumpers
     variable edgex
-    set jumpers {}
+    set jumpers [drops]
     foreach net [lsort -dictionary [array names tracks]] {
+        if {[bussed $net]} continue
         set sorted [lsort -real -index 0 $tracks($net)]
         for {set i 0} {$i < [llength $sorted] - 1} {incr i} {
             lassign [lindex $sorted $i] ylow a1 a2 arows
@@ -996,14 +1040,16 @@ proc lay::join {labelled} {
 
     # The metal3 pads are widened to the minimum area.
     foreach jumper $jumpers {
-        lassign $jumper net x ylow yhigh
-        foreach y [list $ylow $yhigh] {
+        lassign $jumper net x ylow yhigh pads
+        if {[llength $jumper] < 5} { set pads [list $ylow $yhigh] }
+        foreach y $pads {
             via2 $x $y
             via3 $x $y
             paint metal3 [expr {$x - 0.31}] [expr {$y - 0.2}] [expr {$x + 0.31}] [expr {$y + 0.2}]
         }
         paint metal4 [expr {$x - 0.2}] [expr {$ylow - 0.2}] [expr {$x + 0.2}] [expr {$yhigh + 0.2}]
     }
+    busmetal $jumpers
 
     foreach net [lsort -dictionary [array names tracks]] {
         foreach t $tracks($net) {
@@ -1016,6 +1062,55 @@ proc lay::join {labelled} {
         box values [u [expr {$x1 - 0.2}]] [u [expr {$y - 0.2}]] [u [expr {$x1 + 0.2}]] [u [expr {$y + 0.2}]]
         label $net c metal2
         if {$port >= 0} { port make [expr {$port + 1}] }
+    }
+}
+
+proc lay::bussed {net} {
+    variable bussed
+    return [matches $bussed $net]
+}
+
+# BUSES
+# Every stub of a bussed net rises or falls to the net's metal5 bus on a metal4 drop, with via2 and
+# via3 at the stub and via4 at the bus. Drops keep droppitch from the drops of other nets, so the
+# two nets of a pair do not run side by side. Returns the drops as jumpers {net x ylow yhigh pads}.
+proc lay::drops {} {
+    variable tracks
+    variable buses
+    variable droppitch
+    set drops {}
+    foreach net [lsort -dictionary [array names tracks]] {
+        if {![bussed $net]} continue
+        if {![info exists buses($net)]} { error "bussed net $net has no bus" }
+        set ybus $buses($net)
+        set stretched {}
+        foreach t [lsort -real -index 1 $tracks($net)] {
+            lassign $t y x1 x2 rows
+            set ylow [expr {min($y, $ybus)}]
+            set yhigh [expr {max($y, $ybus)}]
+            set x [jumperx $net $x1 $x2 $ylow $yhigh $drops [list $y] $droppitch]
+            lappend drops [list $net $x $ylow $yhigh [list $y]]
+            lappend stretched [list $y [expr {min($x1, $x)}] [expr {max($x2, $x)}] $rows]
+        }
+        set tracks($net) $stretched
+    }
+    return $drops
+}
+
+# The metal5 bus of every bussed net runs between its outermost drops.
+proc lay::busmetal {jumpers} {
+    variable buses
+    foreach net [array names buses] {
+        set xs {}
+        foreach jumper $jumpers {
+            lassign $jumper other x
+            if {$other eq $net && [llength $jumper] == 5} { lappend xs $x }
+        }
+        if {[llength $xs] == 0} { error "bus of $net has no drop" }
+        set y $buses($net)
+        foreach x $xs { via4 $x $y }
+        paint metal5 [expr {[tcl::mathfunc::min {*}$xs] - 0.8}] [expr {$y - 0.8}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.8}] [expr {$y + 0.8}]
     }
 }
 
@@ -1076,7 +1171,7 @@ proc lay::pad {} {
 
 # A free place for a jumper of net between the tracks at ylow and yhigh, first inside x1 to x2 and
 # then ever further out. Positions are on the 10 nm grid of the via centres.
-proc lay::jumperx {net x1 x2 ylow yhigh jumpers} {
+proc lay::jumperx {net x1 x2 ylow yhigh jumpers {pads ""} {pitch ""}} {
     set first [expr {round($x1 / 0.01)}]
     set last [expr {round($x2 / 0.01)}]
     set candidates {}
@@ -1086,21 +1181,23 @@ proc lay::jumperx {net x1 x2 ylow yhigh jumpers} {
     }
     foreach k $candidates {
         set x [expr {$k * 0.01}]
-        if {[jumperfree $net $x $ylow $yhigh $jumpers]} { return $x }
+        if {[jumperfree $net $x $ylow $yhigh $jumpers $pads $pitch]} { return $x }
     }
     error "no place for a jumper of $net between y = $ylow and $yhigh"
 }
 
-proc lay::jumperfree {net x ylow yhigh jumpers} {
+proc lay::jumperfree {net x ylow yhigh jumpers {pads ""} {pitch ""}} {
     variable jumperpitch
+    variable droppitch
     variable risers
     variable keepout
+    if {$pads eq ""} { set pads [list $ylow $yhigh] }
 
     # pads 0.62 um wide against risers 0.4 um wide, at the 0.3 um metal3 spacing
     foreach riser $risers {
         lassign $riser other xr y1 y2
         if {abs($x - $xr) >= 0.85 || ($other eq $net && abs($x - $xr) < 0.005)} continue
-        foreach y [list $ylow $yhigh] {
+        foreach y $pads {
             if {$y1 < $y + 0.55 && $y2 > $y - 0.55} { return 0 }
         }
     }
@@ -1112,10 +1209,13 @@ proc lay::jumperfree {net x ylow yhigh jumpers} {
         if {$other ne $net && [matches $quiet $other] && abs($x - $xr) < 3.0 && $y1 < $yhigh && $y2 > $ylow} { return 0 }
     }
 
-    # metal4 against other jumpers, of this net too unless on the same line
+    # metal4 against other jumpers, of this net too unless on the same line, and drops of other
+    # nets further
     foreach jumper $jumpers {
         lassign $jumper other xj y1 y2
-        if {abs($x - $xj) >= $jumperpitch || ($other eq $net && abs($x - $xj) < 0.005)} continue
+        set least [expr {$pitch ne "" && $other ne $net ? $pitch : $jumperpitch}]
+        if {[llength $jumper] == 5 && $other ne $net} { set least [expr {max($least, $droppitch)}] }
+        if {abs($x - $xj) >= $least || ($other eq $net && abs($x - $xj) < 0.005)} continue
         if {$y1 - 0.75 < $yhigh && $y2 + 0.75 > $ylow} { return 0 }
     }
 

@@ -138,8 +138,7 @@ proc floorplan {} {
         if {[string match xring* $name]} { lappend ring $name }
     }
 
-    # The followers of the folder outputs stand in the row of the folder loads and the ring, between
-    # them, so every folder output runs from its load to its ring tap past the same followers. The
+    # The followers of the folder outputs stand in the row of the folder loads and the ring. The
     # others fill two rows with the two followers of a pair side by side, which puts both under the
     # same clock risers.
     set folderfollowers {}
@@ -152,8 +151,13 @@ proc floorplan {} {
             lappend ringfollowers $f
         }
     }
+
+    # The ring stands after the second folder follower, over the middle of the follower rows, so
+    # that no ring tap runs further than half a follower row to its follower.
     set i 0
+    set ringentry [list res $ring]
     foreach f [concat $folderfollowers $ringfollowers] {
+        if {$i == 2} { lappend folderrow {*}$ringentry }
         set named [list $f/xpass $f/xclamp $f/xstop $f/xsink $f/xhold $f/xfollow]
         set entry [concat [list fet [lrange $named 0 3] mim [list $f/xhold] fet [list $f/xfollow]] [leftovers $f $named]]
         if {$i < [llength $folderfollowers]} {
@@ -171,7 +175,7 @@ proc floorplan {} {
         $quads \
         [concat $foldsources $extra] \
         $pairrow \
-        [concat [list units $folderloads fet $folderequalizers] $folderrow [list res $ring] [leftovers "" $named]] \
+        [concat [list units $folderloads fet $folderequalizers] $folderrow [leftovers "" $named]] \
         [list fet $bleeds] \
         [lindex $followrows 0] \
         [lindex $followrows 1]]
@@ -212,13 +216,12 @@ proc draw {root} {
     set lay::packed {A* P* N* xpre* xfold* xfollow*}
     set lay::packgap 10.0
 
-    # The six folder outputs run the same length beside the folding pairs and in the folder row, and
-    # the two nets of a preamplifier output or ring tap pair run the same length in every channel.
-    set lay::matched [list {{F0P F0N F1P F1N F2P F2N} {3 4}}]
+    # The folder outputs leave every channel on short stubs for metal5 buses over the folder row,
+    # because a track along the whole cell beside the others carried about 300 fF.
+    set lay::bussed {F\[0-9\]*}
 
-    # Folder 1 has three folding pairs and 7.5 bleed units against five and 13.5, about 46 fF less
-    # of its own at tt, so its tracks run on to the right edge in three channels.
-    set lay::padding {{F1P 3 95} {F1N 3 95} {F1P 4 195} {F1N 4 195} {F1P 5 355} {F1N 5 355}}
+    # The two nets of a preamplifier output or ring tap pair run the same length in every channel.
+    set lay::matched {}
     foreach name $lay::order {
         if {[regexp {^xeqa(m?[0-9]+)$} $name -> k]} { lappend lay::matched [list [list A[string toupper $k]P A[string toupper $k]N] {}] }
         if {[regexp {^xring([0-9]+)$} $name -> k] && $k < 9} {
@@ -234,13 +237,24 @@ proc draw {root} {
     set ybottom 0.0
     set index 0
     foreach row [floorplan] {
+        set rowbottom($index) $ybottom
         lassign [lay::row $index $row $ybottom VSS] names ytop
         lappend drawn {*}$names
         set ybase [expr {$ytop + 0.2}]
         set nets [lay::rownets $row VSS]
         set height [lay::channel [list $index] $ybase $nets]
         set ybottom [expr {$ybase + $height + 0.2}]
+        set rowtop($index) $ytop
         incr index
+    }
+
+    # BUSES
+    # The folder buses lie over the folder row, the two nets of a folder three pitches apart.
+    set first [expr {$rowbottom(4) + 2.0}]
+    set pitch [expr {($rowtop(4) - $rowbottom(4) - 4.0) / 5.0}]
+    foreach net {F0P F1P F2P F0N F1N F2N} {
+        set lay::buses($net) $first
+        set first [expr {$first + $pitch}]
     }
 
     # COMPLETENESS
