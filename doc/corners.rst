@@ -1,7 +1,7 @@
 Crossed corners
 ===============
 
-The locked corners tt, slow and fast put process, supply, temperature and the passives at their matching ends. The crossed corners below cross them, and the shortest bench of each block was run once at each, outside CI, with ``make crossed`` (``corners/crossed.toml``). The figures come from that run on commit 4aabc43, whose netlists are those of the CI run in the README, on the schematic. It took 63 CPU-minutes. A first run on commit d58ac30, before the comparator change, gave the same figures except the kick, which reached 17.7 mV at fast and cold and 11.4 mV at fast with high passives, and residues within 0.04 LSB of these.
+The locked corners tt, slow and fast put process, supply, temperature and the passives at their matching ends. The crossed corners below cross them, and the shortest bench of each block was run once at each, outside CI, with ``make crossed`` (``corners/crossed.toml``). The figures come from that run on the netlists of commit 1410688, with the stage 0 equalizers, the 16-unit replica followers and the extracted refladder (corners/crossed.toml takes the refladder extraction as signoff/docfin.toml does), and stage 0 on the schematic. The run before, on commit 4aabc43, took 63 CPU-minutes and gave residues of 0.12 to 0.76 LSB, ladder loop margins 7 to 9 degrees higher on the schematic refladder, crossing shifts within 1.1 mV and gain products within 0.02 of these. A first run on commit d58ac30, before the comparator change, had the kick at 17.7 mV at fast and cold.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -75,86 +75,84 @@ Each block's bench, and the limit of the row it feeds at the locked corners:
      - Residue
    * - slow_high_supply
      - 0.0002 %
-     - 78.1 deg
-     - 2.0 mV
-     - 1.47, 1.54, 1.40, 1.63
+     - 71.2 deg
+     - 1.8 mV
+     - 1.47, 1.54, 1.41, 1.61
      - 1.00, **1.18**, **1.34**
      - 251 mV
-     - 2.6 mV
-     - **0.65 LSB**
+     - 2.7 mV
+     - 0.18 LSB
    * - slow_typical_passives
      - 0.008 %
-     - 79.8 deg
-     - **3.7 mV**
-     - 1.47, 1.51, 1.35, 1.50
+     - 73.4 deg
+     - **4.1 mV**
+     - 1.47, 1.51, 1.34, 1.49
      - 1.00, **1.16**, **1.27**
      - 82 mV
-     - 3.7 mV
-     - **0.37 LSB**
+     - 5.2 mV
+     - 0.04 LSB
    * - slow_low_passives
      - 0.002 %
-     - 81.1 deg
-     - **4.2 mV**
+     - 74.7 deg
+     - **5.3 mV**
      - 1.46, 1.50, 1.34, 1.51
      - 0.99, **1.16**, **1.27**
      - **48 mV**
-     - 3.5 mV
-     - 0.12 LSB
+     - 4.5 mV
+     - 0.04 LSB
    * - fast_low_supply
      - 0 %
-     - 82.7 deg
-     - **6.4 mV**
-     - 1.05, 1.09, **0.77**, **0.76**
-     - 0.73, 0.87, 0.71
+     - 76.4 deg
+     - **5.9 mV**
+     - 1.05, 1.09, **0.78**, **0.76**
+     - 0.73, 0.87, 0.72
      - 143 mV
      - 2.6 mV
-     - 0.18 LSB
+     - 0.05 LSB
    * - fast_cold
      - 0 %
-     - 81.1 deg
-     - 2.1 mV
-     - 1.42, 1.43, 1.32, 1.58
+     - 73.8 deg
+     - 2.0 mV
+     - 1.42, 1.43, 1.32, 1.57
      - 0.97, **1.10**, **1.24**
      - 348 mV
      - 5.0 mV
-     - 0.08 LSB
+     - 0.03 LSB
    * - fast_high_passives
      - 0 %
-     - 81.1 deg
-     - 2.2 mV
-     - 1.14, 1.19, **0.93**, **0.99**
-     - 0.78, 0.92, 0.84
+     - 75.3 deg
+     - **2.9 mV**
+     - 1.14, 1.18, **0.92**, **0.97**
+     - 0.78, 0.92, 0.83
      - 393 mV
-     - 5.4 mV
-     - **0.76 LSB**
+     - 5.0 mV
+     - **0.29 LSB**
    * - sf
      - 0 %
-     - 80.6 deg
-     - 1.9 mV
-     - 1.34, 1.35, 1.19, 1.41
+     - 74.0 deg
+     - 1.8 mV
+     - 1.34, 1.35, 1.19, 1.42
      - 0.91, **1.04**, **1.11**
      - 272 mV
-     - 2.7 mV
-     - **0.40 LSB**
+     - 2.9 mV
+     - 0.10 LSB
    * - fs
      - 0 %
-     - 80.7 deg
-     - 2.7 mV
-     - 1.32, 1.37, 1.20, 1.36
+     - 74.0 deg
+     - 2.3 mV
+     - 1.32, 1.38, 1.20, 1.38
      - 0.89, **1.07**, **1.13**
      - 140 mV
-     - 2.7 mV
-     - **0.41 LSB**
+     - 3.8 mV
+     - 0.10 LSB
 
-Figures in bold miss their limit. Start-up and the ladder loops hold everywhere, and stage 0 keeps all eleven crossings. The rows that miss here are the rows that miss at the locked corners, and each is on the pending list. Where a corner is worse than the locked ones:
+Figures in bold miss their limit. Start-up and the ladder loops hold everywhere, and stage 0 keeps all eleven crossings. The stage 0 equalizers took the residue from 0.12 to 0.76 LSB in the run before (commit 4aabc43) to 0.03 to 0.29 LSB. The rows that miss here are the rows that miss at the locked corners, and each is on the pending list. Where a corner is worse than the locked ones:
 
-* at fast with low supply, the gain products of stages 0 to 2 and 0 to 3 fall to 0.77 and 0.76 of their window minima (0.91 and 1.00 at the locked fast corner), and the stage 0 crossings shift by up to 6.4 mV (4.2 mV);
+* at fast with low supply, the gain products of stages 0 to 2 and 0 to 3 fall to 0.78 and 0.76 of their window minima (0.91 and 1.00 at the locked fast corner), and the stage 0 crossings shift by up to 5.9 mV;
 * at slow with low passives, the least fold tail headroom is 48 mV (108 mV at the locked slow corner, whose passives are high);
-* at fast with high passives, the residue reaches 0.76 LSB (0.82 LSB at the locked slow corner).
+* at fast with high passives, the residue reaches 0.29 LSB (0.04 LSB at the locked fast corner) and the stage 0 crossings shift by 2.9 mV. The equalizer pulse ends on inverter delays, which are shortest there while the high resistors slow the T/H and stage 0, so part of the T/H's lag after a full-scale step is likely left at the end of the reset.
 
 The causes at these corners were not simulated apart, and none of these misses is mended yet. The sine64 row was not run at the crossed corners.
-
-The kick at fast and cold came from the StrongARM input pair, and the smaller pair with its neutralisation devices mended it (Design failures, "Stage 3 comparator inputs kicked before the decision at fast").
 
 Gain window with the preamplifier tail bias
 -------------------------------------------

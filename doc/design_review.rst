@@ -95,8 +95,8 @@ Before any circuit was drawn, the plan was worked through against the specificat
    * - R3.5
      - A stage that does not settle carries part of the previous sample into the next, which no sine bench separates from other errors.
      - breaks the near-Nyquist rows
-     - The residue bench steps the input by about full scale between consecutive samples and refers each stage's memory to the input through the local slope. The larger preamplifier pairs of R3.2 slow stage 0 at slow, and the row stays open (listed in signoff/pending).
-     - residue (settling_residue, every corner)
+     - The residue bench steps the input by about full scale between consecutive samples and refers each stage's memory to the input through the local slope. A pfet across every stage 0 preamplifier and folder output pair resets them for about 2.4 ns after the stage 0 comparators have decided (EQB from clockgen), so each sample starts from zero, and stage 0 then tracks the T/H for the rest of the phase.
+     - residue (settling_residue, every corner), strobe_kick (comparator_inputs_quiet)
    * - R3.6
      - The ladder current loops closed inside refladder, so once it is drawn no bench can cut them for the locked phase margin row.
      - stability row cannot be measured
@@ -121,9 +121,9 @@ Before any circuit was drawn, the plan was worked through against the specificat
      - The wire-estimate capacitors inside refladder and stage0 are ideal elements, which LVS of a drawn cell refuses, and drawn wiring can cost the ladder loops their margin.
      - breaks LVS and the loop row after drawing
      - The ladder tap estimates sit in docfin_core beside xladder, and stage 0 is compared against a netlist written without its estimates. Each drawn cell has its own analog configuration that simulates a row on its extraction.
-     - signoff/refladder.toml (DRC, LVS, ladder_loop on the extracted cell), signoff/stage0.toml (DRC, LVS, residue on the extracted cell)
+     - signoff/refladder.toml (DRC, LVS, ladder_loop on the extracted cell), signoff/stage0.toml (DRC, LVS, stage 0 offset and crossings on the extracted cell)
    * - L2
-     - The drawn stage 0 loads its preamplifier outputs and source nodes with 96 to 305 fF of wire and its folder outputs with 270 to 399 fF, against 20 fF estimated, and its extracted residue is about 3 LSB against 0.29 LSB for stage 0 on the schematic.
-     - breaks settling_residue on the drawn cell
-     - None yet. Columns of one preamplifier with its folding pair were tried and made it worse, so the floorplan or the stage 0 circuit must change (listed in signoff/pending).
-     - settling_residue in signoff/stage0.toml at every corner
+     - The drawn stage 0 loads its preamplifier outputs and source nodes with 96 to 305 fF of wire and its folder outputs with 270 to 399 fF, against 20 fF estimated, its extracted residue is about 3 LSB against 0.29 LSB for stage 0 on the schematic, and TRK couples 32 fF into one net of a ring pair and none into the other.
+     - breaks sine64 and settling_residue on the drawn cell
+     - The equalizers of R3.5 removed the memory, and the clock lines were shielded so that TRK and TRKB couple alike into both nets of every pair. The folder outputs then moved to metal5 buses (179 to 281 fF). The extracted stage 0 still settles too slowly to convert, so the converter keeps its schematic (listed in signoff/pending, layout_in_converter).
+     - sine64 on a scratch configuration with the extracted stage 0; scripts/coupling_table.py on the reduced extraction

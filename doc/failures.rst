@@ -281,3 +281,53 @@ Extracted refladder moved the offset draw past the limit
 --------------------------------------------------------
 
 With the extracted refladder in the converter's configuration, the .ci/run of commit 2c78e79 gave stage0_offset_sigma at 3.10 mV over its 30 samples, against 2.73 mV on the same stage 0 with the schematic refladder (signoff sim of stage0_offset at tt on commit 2c78e79 less the refladder layout key), and the ladder divider term at 0.33 mV against 0.27 mV. The kit draws mismatch in netlist order, and the extraction lists and groups the ladder's devices differently, so every later device took another draw. Every other row kept its status. The sigma of 30 samples carries about 13 % of sampling error, and the design sits near 2.9 mV against its 2.4 mV target, so the figure can land on either side of 3 mV. The converter keeps the schematic refladder until the offset reaches its design target.
+
+The shift came from the six shorted end-dummy resistors that the reduced extraction kept and the schematic does not have. With them removed, the stage 0 terms of a scratch run equalled the schematic's within 0.01 mV. scripts/reduce_extraction.py now drops shorted resistor and capacitor dummies as it drops shorted transistors, and with 16-unit replica followers (doc/matching.rst) the converter simulates the extracted refladder.
+
+
+Stage 0 carried the previous sample
+-----------------------------------
+
+The residue bench left 0.42 LSB at tt and 0.84 LSB at slow on the schematic, and about 3 LSB on the extracted stage 0, because the stage 0 preamplifier and folder outputs were still settling from the previous sample when the next one was read. Five sizings of the preamplifier and folding pairs and a tail bias were tried before (entries above), and none settled in time within the power limit. A pfet across each preamplifier output pair (2/0.15 um) and each folder pair (4/0.15 um) now shorts them while stage 0 holds, after its comparators have decided, so each sample starts from zero and carries none of the previous one. clockgen makes the gate line EQB from PB and PAB, and TRACK keeps it high. The equalizers close the stage0 cell, so the kit's mismatch draws of the other devices keep their order. With the reset held through the whole PB phase, residue gave 0.048, 0.133 and 0.007 LSB at tt, slow and fast, and sine64 1 LSB at every corner (signoff sim of residue and sine64 at the three corners on commit 392345e).
+
+Equalizer held through the phase slowed the read
+------------------------------------------------
+
+With the reset held until the sampling edge, stage 0 settled from zero in the 5 ns hold phase of the T/H alone, and its comparator inputs still moved by 10.7 mV at tt, 9.9 mV at slow and 8.3 mV at fast in the strobe_kick window (limit 10 mV), where they had moved 3.1 to 5.7 mV before. A first pulse, from about 0.7 ns to 2.1 ns after PB rises, let stage 0 track the T/H for the last 2 ns of the phase, which met the kick row but let the T/H's own lag after a full-scale step back in: residue 0.24, 0.43 and 0.09 LSB. The reset now ends about 3.1 ns after PB rises at tt (2.9 to 3.7 ns over the corners, from five long-channel inverters), 0.6 to 1.8 ns before the sampling edge. Residue then gave 0.067, 0.083 and 0.037 LSB and strobe_kick 3.1, 6.0 and 5.3 mV at tt, slow and fast (signoff sim of residue and strobe_kick at the three corners on the netlists of commit f405153).
+
+Extracted stage 0 too slow for its track phase
+----------------------------------------------
+
+The equalizers took the residue of the extracted stage 0 at tt from 3.06 to 0.22 LSB, but sine64 still erred by 15 LSB. Saved against the schematic over the same samples, the extracted stage 0 held outputs reached only about 40 % of their schematic values at the read, and the folder differences rose almost linearly through the track phase at about 35 mV/ns against 150 mV/ns. A folding pair that switches moves about 30 uA into a folder output, which carried about 300 fF of wire besides about 120 fF of bleed drains. We ran sine64 at tt on scratch copies of the extraction with the equalizers:
+
+* every TRK and TRKB coupling to a signal net moved to ground: 6 to 9 LSB;
+* the six folder nets padded to one total as well: 7 LSB;
+* every wire capacitor scaled by 0.5: 1 LSB at tt, but 17 LSB at slow (ss, -40 C, 1.71 V, passives typical), and 8 LSB with the reset pulse that ends before the sampling edge;
+* every wire capacitor scaled by 0.3: 1 LSB at tt, and 6 LSB at slow (2 LSB with the pulse).
+
+The layout was then changed twice. Clock lines shielded and P and N routes matched (the clock entries below) left 15 LSB at tt. Metal5 buses for the folder outputs took them from 305-314 fF to 179-281 fF and sine64 at tt to 7 LSB (signoff sim of sine64 at tt on a scratch configuration with the extracted stage 0, commit d3f3ca0). Even a third of the present wire misses at slow, so the folder outputs need either far less capacitance than this floorplan and its bleed units give or more current than the 12 mW limit leaves beside the 16-unit replicas (11.3 mW at tt). The converter keeps the schematic of stage 0.
+
+Follower clock along one side of the ring
+-----------------------------------------
+
+A ring tap joined its follower through a jumper at the near end of its ring-channel track, which stretched the follower-channel track up to 576 um beside TRK. R4P then coupled 32.6 fF to TRK and R4N none, and the followers sample the ring on the falling edge of TRK. The jumper now stands at the follower, so the ring-channel track is the one stretched, and the clock tracks run at the top of each channel behind the supplies. Three more clock couplings were found the same way and moved: TRK under the bleed drain straps (F0N 6.0 fF against F2N 0.5 fF), clock jumpers 4 um from the R5P jumper (4.5 fF), and the lowest follower-channel track 0.6 um above the follower gate straps (F0N 3.2 fF from TRKB against 1.3 fF on F0P). Every TRK and TRKB coupling now differs by at most 0.4 fF between the P and N net of a pair (scripts/coupling_table.py on the reduced extraction).
+
+Matched folder tracks in every channel
+--------------------------------------
+
+Stretching the six folder tracks to one extent in every channel raised their wire to 400 to 470 fF, and padding F1 to the others kept every folder near 305 fF. The folder followers moved into the folder row, the padding was removed, and the folder outputs now run on metal5 buses over the folder row with short metal2 stubs at their pins.
+
+Preamplifier outputs heavier with column index
+----------------------------------------------
+
+The channel tracks were in alphabetical order, so later preamplifier columns had longer risers and their outputs 71 to 81 fF against the first. Nets of one role in different columns now share one lane, which holds every output at 60.5 to 63.6 fF. The first attempt let jumper stretches make two tracks of one lane meet, and the layout script now stops with an error when that happens.
+
+Ring at the end of its row
+--------------------------
+
+The ring sat at the right end of the folder row, up to 510 um from the ring followers, which put 49 to 90 fF on the ring taps. Placed over the middle of the follower rows it gives 32 to 52 fF.
+
+Trim units doubled in width
+---------------------------
+
+To keep the 1.6 mV trim step with 16-unit replica followers, the trim devices were first made twice as wide (pfet 8/2.4 um, nfet 2/3.04 um). The refladder bench then gave a step of 1.654 mV, and every ladder end moved about 3.6 mV against the T/H. The kit's models are binned at widths of 1, 2, 4 and 8 um, and the 8 um pfet carried 1.67 times the current of the 4 um one, the 2 um nfet 2.22 times that of the 1 um one. Each trim unit is now two devices of the old size, which gives 1.607 mV and the old full-scale match.

@@ -128,6 +128,7 @@ def main(argv=None):
 
     # COUPLING TABLE
     failures = []
+    largest = {clock: 0.0 for clock in clocks}
     print(f"{'clock':6} {'first':18} {'second':18} {'first fF':>9} {'second fF':>9} {'diff fF':>8}")
     for clock in clocks:
         for first, second in found:
@@ -138,6 +139,7 @@ def main(argv=None):
                 flags.append("difference")
             if arguments.max_coupling is not None and max(a, b) > arguments.max_coupling:
                 flags.append("coupling")
+            largest[clock] = max(largest[clock], abs(a - b))
             print(f"{clock:6} {first:18} {second:18} {a:9.3f} {b:9.3f} {a - b:8.3f} {' '.join(flags)}".rstrip())
             failures += [(clock, first, second, flag) for flag in flags]
 
@@ -147,6 +149,12 @@ def main(argv=None):
     for first, second in found:
         a, b = total[first] * 1e15, total[second] * 1e15
         print(f"{first:18} {second:18} {a:9.2f} {b:9.2f} {a / b if b else float('inf'):6.3f}")
+
+    # FIGURES
+    print()
+    for clock in clocks:
+        print(f"{clock.lower()}_largest_difference_ff = {largest[clock]:.3f}")
+    print(f"largest_difference_ff = {max(largest.values()):.3f}")
 
     if failures:
         print(f"{len(failures)} pair couplings over the bound", file=sys.stderr)

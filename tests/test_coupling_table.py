@@ -88,3 +88,11 @@ def test_missing_clock_fails(tmp_path):
     result = run(CASE, "--clock", "PA")
     assert result.returncode == 2
 
+
+
+def test_largest_difference_figures():
+    figures = dict(line.split(" = ") for line in run(CASE).stdout.splitlines() if " = " in line)
+    assert float(figures["trk_largest_difference_ff"]) == pytest.approx(3.1)
+    assert float(figures["trkb_largest_difference_ff"]) == pytest.approx(0.0)
+    assert float(figures["eqb_largest_difference_ff"]) == pytest.approx(1.2)
+    assert float(figures["largest_difference_ff"]) == pytest.approx(3.1)
