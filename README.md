@@ -16,51 +16,51 @@ Release 0.1 held the whole core as first-cut transistor circuits at the typical 
 
 ## Results
 
-The figures come from the `.ci/run` of commit 5ec1d71 on a clean clone (green, 24.6 minutes on 8 cores), on the schematics of every block unless a row says otherwise. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open are on the pending list in `signoff/pending` with their reasons.
+The figures come from the `.ci/run` of commit 393b94b on a clean clone (green, 15.0 minutes on 8 cores). The converter simulates the extracted refladder and the schematics of the other blocks, stage 0 included. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open are on the pending list in `signoff/pending` with their reasons.
 
 | Row | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|
 | sine64 largest code error | 1 LSB | 1 LSB | 1 LSB | 1 LSB at tt, 2 LSB at every corner | met |
-| sine64 rms error, SNDR | 0.38 LSB, 37.8 dB | 0.41 LSB, 38.0 dB | 0.38 LSB, 38.3 dB | | |
-| Power while converting sine64 | 10.6 mW | 7.2 mW | 15.3 mW | 12 mW at tt | met |
+| sine64 rms error, SNDR | 0.47 LSB, 36.7 dB | 0.50 LSB, 36.2 dB | 0.47 LSB, 36.8 dB | | |
+| Power while converting sine64 | 11.3 mW | 7.6 mW | 16.4 mW | 12 mW at tt | met |
 | Bias start-up error | 0 % | 0.01 % | 0 % | 5 % | met |
-| Ladder loop phase margin, worse loop | 80.7 deg | 78.7 deg | 82.7 deg | 45 deg | met |
-| Stage 0 offset sigma, 30 samples | 2.73 mV (schematic), 2.70 mV (extracted stage0) | | | 3 mV | met |
-| Ladder divider offset sigma, 30 samples | 0.27 mV | | | 0.8 mV (project) | met |
-| Midscale error after trim, 5 samples a corner | 0.1 LSB | 0 LSB | 0 LSB | 0.5 LSB | met |
-| Midscale error before trim, 5 samples a corner | -0.31 to 0.42 LSB | -0.39 to 0.34 LSB | -0.31 to 0.50 LSB | reported | |
-| Code at 150 MS/s (stretch) | 1 LSB (SNDR 34.6 dB) | | | 1 LSB | met |
+| Ladder loop phase margin, worse loop, extracted refladder | 74.0 deg | 72.3 deg | 76.4 deg | 45 deg | met |
+| Stage 0 offset sigma, 30 samples | 2.20 mV (extracted refladder), 2.43 mV (extracted stage0) | | | 3 mV | met |
+| Ladder divider offset sigma, 30 samples | 0.29 mV | | | 0.8 mV (project) | met |
+| Midscale error after trim, 5 samples a corner | 0.1 LSB | 0 LSB | 0.1 LSB | 0.5 LSB | met |
+| Midscale error before trim, 5 samples a corner | -0.10 to 0.18 LSB | -0.18 to 0.10 LSB | -0.02 to 0.26 LSB | reported | |
+| Code at 150 MS/s (stretch) | 1 LSB (SNDR 35.5 dB) | | | 1 LSB | met |
 | Over-range at +120 % and -120 % | 80 and 0, flag raised | same | same | 80 and 0 | met |
 | Fold-stage tail headroom over Vdsat | 208 mV | 108 mV | 296 mV | 50 mV (project) | met |
-| Comparator inputs until the latches decide | 3.1 mV | 3.7 mV | 5.7 mV | 10 mV (project) | met |
-| Residue of the previous sample | 0.40 LSB | 0.82 LSB | 0.13 LSB | 0.25 LSB (project) | open |
-| Stage 0 in-range crossing shift | 1.8 mV | 3.5 mV | 4.2 mV | 2.5 mV (project) | open; the same on the extracted stage0 |
-| Gain products over window minima, stages 0 to 3 | 1.33, 1.36, 1.20, 1.41 | 1.49, 1.52, 1.35, 1.47 | 1.03, 1.11, 0.91, 0.999 | at least 1 (project) | open at fast |
-| Gain products over window maxima, stages 0 to 2 | 0.90, 1.05, 1.12 | 1.01, 1.16, 1.27 | 0.71, 0.88, 0.85 | at most 1 (project) | open at tt and slow |
+| Comparator inputs until the latches decide | 3.1 mV | 5.8 mV | 5.3 mV | 10 mV (project) | met |
+| Residue of the previous sample | 0.10 LSB | 0.15 LSB | 0.05 LSB | 0.25 LSB (project) | met |
+| Stage 0 in-range crossing shift | 1.7 mV | 3.4 mV | 4.5 mV | 2.5 mV (project) | open; the same on the extracted stage0 |
+| Gain products over window minima, stages 0 to 3 | 1.33, 1.36, 1.20, 1.41 | 1.49, 1.52, 1.35, 1.47 | 1.03, 1.10, 0.90, 0.998 | at least 1 (project) | open at fast |
+| Gain products over window maxima, stages 0 to 2 | 0.90, 1.05, 1.12 | 1.01, 1.16, 1.27 | 0.71, 0.88, 0.84 | at most 1 (project) | open at tt and slow |
 | Model, agreement, decoder and flow rows | not built yet | | | | open |
 
-The midscale error after trim is read on a clocked staircase 0.1 LSB apart, so it resolves 0.05 LSB either way. The sine64 record at tt has an SFDR of 46.2 dB and a fitted aperture delay of 120 ps. The matching budget behind the offset figure, with every term's own mismatch run, is in `doc/matching.rst`. The comparators have a smaller input pair with neutralisation devices since this release, which halved the kick at fast and raised their own offset from 4.8 to 7.1 mV sigma, which the following stages forgive (`doc/matching.rst`). A preamplifier tail bias that met every gain row at the three corners was built and taken out again, because it broke the trim in a mismatch sample at slow (`doc/failures.rst`). The crossed corners (slow and fast against supply and passives, sf and fs) were run outside CI, and their figures are in `doc/corners.rst`.
+Since the last release, a pfet across every stage 0 preamplifier and folder output pair resets them for about 2.4 ns after the stage 0 comparators have decided, so each sample starts from zero, and stage 0 then tracks the T/H for the rest of the phase. That closed the residue row (0.40, 0.82 and 0.13 LSB before). The replica followers of the ladders have 16 units instead of 8, which brought the stage 0 offset to its 2.4 mV design target for 0.7 mW. The midscale error after trim is read on a clocked staircase 0.1 LSB apart, so it resolves 0.05 LSB either way. The sine64 record at tt has an SFDR of 44.5 dB and a fitted aperture delay of 179 ps, and two of its samples at the sine peaks (four at fast) raise the over-range flag with the right code. The matching budget behind the offset figure is in `doc/matching.rst`, the crossed corners (slow and fast against supply and passives, sf and fs, run outside CI) in `doc/corners.rst`, and every design failure with its cause and fix in `doc/failures.rst`.
 
 ![sine64 at tt](doc/plots/sine64_tt.png)
 
 ![stage 0 crossings](doc/plots/stage0_crossings_tt.png)
 
-The plots are written by `scripts/plot_results.py` from the records of the `.ci/run` of commit 5ec1d71, which their titles name.
+The plots are written by `scripts/plot_results.py` from the records of the `.ci/run` of commit 393b94b, which their titles name.
 
 ### Drawn cells
 
-The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, each preamplifier with its loads, degeneration, tails and folding pair in one column, the ring as one string, and each switched follower in its own deep n-well. Every row has a routing channel of metal2 tracks, and the tracks of one net in neighbouring channels are joined by metal4 jumpers inside their overlap.
+The reference ladders (refladder) and stage 0 are drawn by Magic Tcl scripts in `layout/` on the kit's device generators. Each ladder is one continuous string with end dummies, and the replica followers are arrays of the T/H follower unit. Stage 0 has its preamplifier input quads and folding pairs in common-centroid patterns with end dummies, each preamplifier with its loads, degeneration, tails, equalizer and folding pair in one column, the ring as one string, and each switched follower in its own deep n-well. Every row has a routing channel of metal2 tracks, joined between channels by metal4 jumpers. The clock lines run at the top of each channel behind the supplies, so that TRK and TRKB couple alike into both nets of every signal pair, and the folder outputs run on metal5 buses over the folder row.
 
-The benches simulate Magic's capacitance extraction as reduced by `scripts/reduce_extraction.py` (`make extract`). It merges the fingers of each device into one instance with m and mult equal to their count, so that the kit draws the mismatch of the whole device, drops shorted dummies, and takes each coupling capacitor under 1 fF between two signal nets to ground at both ends (304 of 10,986 fF for stage 0). On the stage_gains ramp at tt that cut the analysis time from 74.6 s to 35.7 s against 32.5 s for the schematic (one ngspice run each, first floorplan), and signoff checks that the reduced netlist matches the schematic.
+The benches simulate Magic's capacitance extraction as reduced by `scripts/reduce_extraction.py` (`make extract`). It merges the fingers of each device into one instance with m and mult equal to their count, so that the kit draws the mismatch of the whole device, drops shorted dummies, and takes each coupling capacitor under 1 fF between two signal nets to ground at both ends (315 of 10,340 fF for stage 0). signoff checks that the reduced netlist matches the schematic.
 
-The converter's configuration still simulates the schematics of both cells. The extracted stage 0 does not convert yet: sine64 at tt on it gave 18 LSB at most and 3.8 LSB rms (`signoff sim` of sine64 at tt on commit 09feeb0 with the stage 0 extraction in place), because its preamplifier and folder outputs carry a memory of several samples. With the extracted refladder, the `.ci/run` of commit 2c78e79 kept the status of every row of the converter except the stage 0 offset, whose 30 samples read 3.10 mV. The extraction changes the order of the mismatch draws, and the design sits above its 2.4 mV target, so the 30-sample figure can land on either side of 3 mV. Both are on the pending list, and `doc/failures.rst` has the analysis. `signoff/stage0.toml` holds the offset row of the specification on the extracted stage 0 meanwhile.
+The converter's configuration simulates the extracted refladder, but still the schematic of stage 0. The extracted stage 0 converts at tt within 2 LSB (0.79 LSB rms) but not at slow (17 LSB), because its folder outputs carry 179 to 281 fF of wire beside their bleed drains and cannot follow a full-scale step in one phase at slow (`signoff sim` of sine64 at tt and slow on the netlists of commit 1410688 with the stage 0 extraction in place; `doc/failures.rst`, "Extracted stage 0 too slow for its track phase"). This is on the pending list, and `signoff/stage0.toml` holds the offset row of the specification and the crossing shift on the extracted stage 0 meanwhile, with a project row on the clock coupling of its signal pairs.
 
 | Cell | Area | Checks | Rows on the extracted cell |
 |---|---|---|---|
-| refladder | 61,845 um2 (314 by 197 um) | DRC clean, LVS matched, planted layout fault caught | ladder loop phase margin 74.9, 72.9 and 77.2 deg at tt, slow and fast (SIGNOFF PASS) |
-| stage0 | 364,661 um2 (731 by 499 um) | DRC clean, LVS matched | offset sigma 2.70 mV over 30 samples at tt (met); crossing shift 1.8, 3.5 and 4.2 mV (open) |
+| refladder | 80,036 um2 (309 by 259 um) | DRC clean, LVS matched, planted layout fault caught | ladder loop phase margin 74.0, 72.3 and 76.4 deg at tt, slow and fast (SIGNOFF PASS) |
+| stage0 | 252,289 um2 (736 by 343 um) | DRC clean, LVS matched | offset sigma 2.43 mV over 30 samples at tt (met); TRK and TRKB coupling difference within a signal pair 0.39 fF (met, project limit 0.5 fF); crossing shift 1.7, 3.4 and 4.5 mV (open) |
 
-The figures come from the same `.ci/run` of commit 5ec1d71.
+The figures come from the same `.ci/run` of commit 393b94b.
 
 ![refladder layout](doc/plots/refladder_layout.png)
 
@@ -68,25 +68,26 @@ The figures come from the same `.ci/run` of commit 5ec1d71.
 
 ### Bench times
 
-Minutes of each bench in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, but the three configurations now run at once and their pools overlap, so these are minutes of wall time that include waiting for a core, not CPU minutes. The whole `.ci/run` took 24.6 minutes on 8 cores (155 CPU-minutes). Its longest check was the spec check of the converter configuration (1377 s).
+Minutes of each bench in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, but the three configurations run at once and their pools overlap, so these are minutes of wall time that include waiting for a core, not CPU minutes. The whole `.ci/run` took 15.0 minutes on 8 cores. Its longest check was the spec check of the converter configuration (796 s).
 
 | Configuration | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|---|
-| docfin | midscale_trim | 15 | 50.7 | 6.0 |
-| docfin | sine64 | 3 | 34.7 | 12.2 |
-| docfin | stage0_offset | 30 | 27.2 | 1.3 |
-| docfin | residue | 3 | 13.1 | 4.5 |
-| docfin | sine150 | 1 | 10.1 | 10.1 |
-| docfin | overrange | 3 | 6.6 | 2.5 |
-| docfin | strobe_kick | 3 | 6.0 | 2.1 |
-| docfin | stage_gains | 3 | 2.7 | 1.0 |
-| docfin | stage0_crossings | 3 | 1.4 | 0.5 |
+| docfin | midscale_trim | 15 | 32.7 | 4.0 |
+| docfin | sine64 | 3 | 22.5 | 8.0 |
+| docfin | stage0_offset | 30 | 19.5 | 0.8 |
+| docfin | residue | 3 | 6.2 | 2.2 |
+| docfin | sine150 | 1 | 4.8 | 4.8 |
+| docfin | overrange | 3 | 3.5 | 1.2 |
+| docfin | strobe_kick | 3 | 2.8 | 1.0 |
+| docfin | stage_gains | 3 | 1.3 | 0.5 |
+| docfin | stage0_crossings | 3 | 0.7 | 0.3 |
 | docfin | ladder_loop | 3 | 0.4 | 0.2 |
-| docfin | mismatch_ladder | 30 | 0.3 | 0.0 |
+| docfin | mismatch_ladder | 30 | 0.2 | 0.0 |
 | docfin | startup | 3 | 0.0 | 0.0 |
-| stage0 | stage0_offset | 30 | 34.7 | 2.0 |
-| stage0 | stage0_crossings | 3 | 2.7 | 1.3 |
-| refladder | ladder_loop | 3 | 0.4 | 0.2 |
+| stage0 | stage0_offset | 30 | 24.3 | 1.5 |
+| stage0 | stage0_crossings | 3 | 1.7 | 0.8 |
+| stage0 | clock_coupling | 3 | 0.0 | 0.0 |
+| refladder | ladder_loop | 3 | 0.5 | 0.2 |
 
 ## Set-up
 
