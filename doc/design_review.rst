@@ -125,5 +125,5 @@ Before any circuit was drawn, the plan was worked through against the specificat
    * - L2
      - The drawn stage 0 loads its preamplifier outputs and source nodes with 96 to 305 fF of wire and its folder outputs with 270 to 399 fF, against 20 fF estimated, its extracted residue is about 3 LSB against 0.29 LSB for stage 0 on the schematic, and TRK couples 32 fF into one net of a ring pair and none into the other.
      - breaks sine64 and settling_residue on the drawn cell
-     - The equalizers of R3.5 removed the memory, and the clock lines were shielded so that TRK and TRKB couple alike into both nets of every pair. The folder outputs then moved to metal5 buses (179 to 281 fF). The extracted stage 0 still settles too slowly to convert, so the converter keeps its schematic (listed in signoff/pending, layout_in_converter).
+     - The equalizers of R3.5 removed the memory, and the clock lines were shielded so that TRK and TRKB couple alike into both nets of every pair. The folder outputs then moved to metal5 buses (179 to 281 fF), and the extracted stage 0 converts at tt within 2 LSB. At slow the follower gates pull the folder common mode down at the start of each track phase, and it recovers too slowly through the loads, which starves the stage 1 tails, so the converter keeps the stage 0 schematic (listed in signoff/pending, layout_in_converter).
      - sine64 on a scratch configuration with the extracted stage 0; scripts/coupling_table.py on the reduced extraction

@@ -331,3 +331,8 @@ Trim units doubled in width
 ---------------------------
 
 To keep the 1.6 mV trim step with 16-unit replica followers, the trim devices were first made twice as wide (pfet 8/2.4 um, nfet 2/3.04 um). The refladder bench then gave a step of 1.654 mV, and every ladder end moved about 3.6 mV against the T/H. The kit's models are binned at widths of 1, 2, 4 and 8 um, and the 8 um pfet carried 1.67 times the current of the 4 um one, the 2 um nfet 2.22 times that of the 1 um one. Each trim unit is now two devices of the old size, which gives 1.607 mV and the old full-scale match.
+
+Folder common mode pulled down by the follower gates at slow
+------------------------------------------------------------
+
+With the metal5 buses, sine64 on the extracted stage 0 erred by 2 LSB at tt but by 17 LSB (8.9 LSB rms) at slow, where the stage 0 bits were right and the stage 1 bits wrong in 43 to 52 of 64 samples. In track mode the same netlist gave the schematic's gains and 105 mV of stage 1 tail headroom at slow (stage_gains on a scratch configuration with the extracted stage 0), so the fault is clocked. A copy of the slow sine64 deck that saved the clock, folder, held and stage 1 nodes (about 100 ns of the record, extracted and schematic side by side) showed it. Each switched follower clamps its gate to VSS while it holds, and when PA rises the 18 gates recharge from the ring at once. The folder common mode then dips from 1.42 to 1.19 V and recovers only to 1.30 V by the end of the track phase, against 1.40 V on the schematic, because it returns through the 15.9 kohm loads into about 450 fF a folder. The held outputs follow it to 0.51 V against 0.64 V, which takes the 105 mV of stage 1 tail headroom, and the stage 1 folders sit near VDD with almost no signal. Ending the equalizer pulse 1.1 ns earlier, or giving the T/H followers 96 units in place of 64, left the slow corner at 17 to 18 LSB (scratch copies of the same deck). The next step is to take the follower gate charge off the folder outputs, or to restore the folder common mode faster than its passive time constant (a common-mode loop on the bleed sources, with its own stability bench), besides cutting the folder capacitance.
