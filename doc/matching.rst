@@ -246,7 +246,7 @@ Extracted refladder
 
 With the extracted refladder (build/reduced/refladder.spice) in the converter's configuration, stage0_offset gives 2.61 mV over the same 30 samples. That run was made on a scratch copy of signoff/docfin.toml with a ``[[cell]]`` entry for refladder (``signoff sim SCRATCH stage0_offset --corner tt -j 2 --out build/offset/s0off``). mismatch_stage0 on the same copy (``signoff sim SCRATCH mismatch_stage0 --corner tt -j 2 --samples 30``) splits it into 0.97 mV of ladder, 0.84 mV of T/H, 2.09 mV of preamplifier and 1.82 mV of folding level. The ladder term is close to the schematic's, but the stage 0 terms are not, although stage 0 is the same schematic in both runs.
 
-The kit draws the mismatch of each instance in netlist order. The reduced extraction keeps the six shorted end dummies of the resistor rows (res_high_po with all three terminals on VSS), which the schematic does not have, so every block after the refladder receives other draws. The T/H, which comes before it, keeps its term exactly. A second scratch copy whose refladder extraction had the six dummies taken out gave the schematic's stage 0 terms within 0.01 mV (1.71 mV and 1.61 mV against 1.71 mV and 1.60 mV), a ladder term of 1.16 mV from the draws reordered inside the refladder, and 2.20 mV in total. The 2.38, 2.61 and 2.20 mV are therefore three draws of the same design, and their spread is the sampling error of 30 samples (about 13 %) that the 2.4 mV target allows for. scripts/reduce_extraction.py now drops those dummies, and the `.ci/run` of commit 393b94b, which simulates the extracted refladder in the converter, gave 2.20 mV, and 2.43 mV on the extracted stage0 in signoff/stage0.toml.
+The kit draws the mismatch of each instance in netlist order. The reduced extraction keeps the six shorted end dummies of the resistor rows (res_high_po with all three terminals on VSS), which the schematic does not have, so every block after the refladder receives other draws. The T/H, which comes before it, keeps its term exactly. A second scratch copy whose refladder extraction had the six dummies taken out gave the schematic's stage 0 terms within 0.01 mV (1.71 mV and 1.61 mV against 1.71 mV and 1.60 mV), a ladder term of 1.16 mV from the draws reordered inside the refladder, and 2.20 mV in total. The 2.38, 2.61 and 2.20 mV are therefore three draws of the same design, and their spread is the sampling error of 30 samples (about 13 %) that the 2.4 mV target allows for. scripts/reduce_extraction.py now drops those dummies, and the ``.ci/run`` of commit 393b94b, which simulates the extracted refladder in the converter, gave 2.20 mV, and 2.43 mV on the extracted stage0 in signoff/stage0.toml.
 
 Tail headroom
 -------------
@@ -256,7 +256,7 @@ mismatch_stage0 also takes the operating point at x = -0.5 V and +0.5 V and prin
 Settling
 --------
 
-The larger preamplifier and folding-pair gates slow stage 0. The residue bench (``signoff sim signoff/docfin.toml residue --corner tt -j 1``) gives 0.42 LSB (stage 0 alone 0.29 LSB) against the 0.25 LSB of row settling_residue, where the release 0.1 stage 0 and T/H gave 0.11 LSB (stage 0 0.02 LSB) on a copy of the same working tree. On further copies, preamplifier inputs of 20/0.5 µm with the rest resized gave 0.14 LSB but 3.04 mV of offset, and the release 0.1 folding pairs and tails with the rest resized gave 0.28 LSB. Matching and settling therefore conflict at the preamplifier inputs and the folding pairs, and the offset row cannot be met with the release 0.1 gate sizes. Faster T/H outputs, ladder taps and preamplifier outputs were needed before these devices could stay at their present sizes. The stage 0 equalizers settled this instead (Design failures, "Stage 0 carried the previous sample"): each sample now starts from zero, and the `.ci/run` of commit 393b94b gave 0.10, 0.15 and 0.05 LSB at tt, slow and fast with the present gate sizes.
+The larger preamplifier and folding-pair gates slow stage 0. The residue bench (``signoff sim signoff/docfin.toml residue --corner tt -j 1``) gives 0.42 LSB (stage 0 alone 0.29 LSB) against the 0.25 LSB of row settling_residue, where the release 0.1 stage 0 and T/H gave 0.11 LSB (stage 0 0.02 LSB) on a copy of the same working tree. On further copies, preamplifier inputs of 20/0.5 µm with the rest resized gave 0.14 LSB but 3.04 mV of offset, and the release 0.1 folding pairs and tails with the rest resized gave 0.28 LSB. Matching and settling therefore conflict at the preamplifier inputs and the folding pairs, and the offset row cannot be met with the release 0.1 gate sizes. Faster T/H outputs, ladder taps and preamplifier outputs were needed before these devices could stay at their present sizes. The stage 0 equalizers settled this instead (Design failures, "Stage 0 carried the previous sample"): each sample now starts from zero, and the ``.ci/run`` of commit 393b94b gave 0.10, 0.15 and 0.05 LSB at tt, slow and fast with the present gate sizes.
 
 Comparator offset
 -----------------
