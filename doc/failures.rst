@@ -335,4 +335,4 @@ To keep the 1.6 mV trim step with 16-unit replica followers, the trim devices we
 Folder common mode pulled down by the follower gates at slow
 ------------------------------------------------------------
 
-With the metal5 buses, sine64 on the extracted stage 0 erred by 2 LSB at tt but by 17 LSB (8.9 LSB rms) at slow, where the stage 0 bits were right and the stage 1 bits wrong in 43 to 52 of 64 samples. In track mode the same netlist gave the schematic's gains and 105 mV of stage 1 tail headroom at slow (stage_gains on a scratch configuration with the extracted stage 0), so the fault is clocked. A copy of the slow sine64 deck that saved the clock, folder, held and stage 1 nodes (about 100 ns of the record, extracted and schematic side by side) showed it. Each switched follower clamps its gate to VSS while it holds, and when PA rises the 18 gates recharge from the ring at once. The folder common mode then dips from 1.42 to 1.19 V and recovers only to 1.30 V by the end of the track phase, against 1.40 V on the schematic, because it returns through the 15.9 kohm loads into about 450 fF a folder. The held outputs follow it to 0.51 V against 0.64 V, which takes the 105 mV of stage 1 tail headroom, and the stage 1 folders sit near VDD with almost no signal. Ending the equalizer pulse 1.1 ns earlier, or giving the T/H followers 96 units in place of 64, left the slow corner at 17 to 18 LSB (scratch copies of the same deck). By estimate, each follower gate holds about 40 fF and swings about 1.3 V, so the 18 gates draw about 0.9 pC at every PA edge, on average about 16 uA from each folder output at 100 MS/s, as much as the 15 uA that the bleed sources leave in each load. The clocked folder common mode therefore sits lower than in the track-mode benches, which is also where fold_tail_headroom is measured, and on the schematic at slow it already ends the track phase 100 mV under its resting level (1.39 against 1.49 V in the same deck). The next step is to take the follower gate charge off the folder outputs, for example by precharging each follower gate from a buffered level near the folder common mode for a few hundred picoseconds as PA rises, besides cutting the folder capacitance. A common-mode loop on the bleed sources cannot act in time, because their gates hold about 10 pF. A scratch copy of the slow deck tried the precharge with an ideal 1.40 V source and 2/0.15 um pfets on the 18 stage 0 follower gates, pulsed for about three inverter delays as PA rises: sine64 at slow on the extracted stage 0 went from 17 to 6 LSB (1.86 LSB rms), with the stage 1 bits right again and the stage 2 and 3 bits now the ones wrong, so the followers of stages 1 and 2 likely need the same precharge. The precharge level then needs a buffer of its own. A first product version (a 2/0.15 um pfet in every switched follower of stages 0 to 2, pulses PRA and PRB from clockgen as PA and PB rise, and VPRE one Vgs of a diode-connected 20/0.15 um lvt nfet under VDD with a 90 kohm load and 3.2 pF of MIM) was drawn by the layout script without changes and tried once: VPRE sat at 1.21 V at tt and 1.09 V at slow, well under the folder outputs, and sine64 on the extracted stage 0 gave 5 LSB at tt and 20 LSB at slow (signoff sim on a scratch configuration, a branch that was not merged), worse than without it, at 11.9 mW. It was taken out. A level near the folder common mode (about 1.4 V) cannot come from an nfet follower under a 1.71 V supply, so the next version needs a pfet-loaded or replica-referenced buffer.
+With the metal5 buses, sine64 on the extracted stage 0 erred by 2 LSB at tt but by 17 LSB (8.9 LSB rms) at slow, where the stage 0 bits were right and the stage 1 bits wrong in 43 to 52 of 64 samples. In track mode the same netlist gave the schematic's gains and 105 mV of stage 1 tail headroom at slow (stage_gains on a scratch configuration with the extracted stage 0), so the fault is clocked. A copy of the slow sine64 deck that saved the clock, folder, held and stage 1 nodes (about 100 ns of the record, extracted and schematic side by side) showed it. Each switched follower clamps its gate to VSS while it holds, and when PA rises the 18 gates recharge from the ring at once. The folder common mode then dips from 1.42 to 1.19 V and recovers only to 1.30 V by the end of the track phase, against 1.40 V on the schematic, because it returns through the 15.9 kohm loads into about 450 fF a folder. The held outputs follow it to 0.51 V against 0.64 V, which takes the 105 mV of stage 1 tail headroom, and the stage 1 folders sit near VDD with almost no signal. Ending the equalizer pulse 1.1 ns earlier, or giving the T/H followers 96 units in place of 64, left the slow corner at 17 to 18 LSB (scratch copies of the same deck). By estimate, each follower gate holds about 40 fF and swings about 1.3 V, so the 18 gates draw about 0.9 pC at every PA edge, on average about 16 uA from each folder output at 100 MS/s, as much as the 15 uA that the bleed sources leave in each load. The clocked folder common mode therefore sits lower than in the track-mode benches, which is also where fold_tail_headroom is measured, and on the schematic at slow it already ends the track phase 100 mV under its resting level (1.39 against 1.49 V in the same deck). The next step is to take the follower gate charge off the folder outputs, for example by precharging each follower gate from a buffered level near the folder common mode for a few hundred picoseconds as PA rises, besides cutting the folder capacitance. A common-mode loop on the bleed sources cannot act in time, because their gates hold about 10 pF. A scratch copy of the slow deck tried the precharge with an ideal 1.40 V source and 2/0.15 um pfets on the 18 stage 0 follower gates, pulsed for about three inverter delays as PA rises: sine64 at slow on the extracted stage 0 went from 17 to 6 LSB (1.86 LSB rms), with the stage 1 bits right again and the stage 2 and 3 bits now the ones wrong. The same ideal precharge on the followers of stages 1 and 2 as well made it 18 LSB (7.6 LSB rms), so one level for every stage is not the answer; the stage 1 and 2 rings sit higher than stage 0's, and their precharge was not studied further. The precharge level then needs a buffer of its own. A first product version (a 2/0.15 um pfet in every switched follower of stages 0 to 2, pulses PRA and PRB from clockgen as PA and PB rise, and VPRE one Vgs of a diode-connected 20/0.15 um lvt nfet under VDD with a 90 kohm load and 3.2 pF of MIM) was drawn by the layout script without changes and tried once: VPRE sat at 1.21 V at tt and 1.09 V at slow, well under the folder outputs, and sine64 on the extracted stage 0 gave 5 LSB at tt and 20 LSB at slow (signoff sim on a scratch configuration, a branch that was not merged), worse than without it, at 11.9 mW. It was taken out. A level near the folder common mode (about 1.4 V) cannot come from an nfet follower under a 1.71 V supply, so the next version needs a pfet-loaded or replica-referenced buffer.
