@@ -68,7 +68,7 @@ The figures come from the same `.ci/run` of commit 393b94b.
 
 ### Bench times
 
-Minutes of each bench in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, but the three configurations run at once and their pools overlap, so these are minutes of wall time that include waiting for a core, not CPU minutes. The whole `.ci/run` took 15.0 minutes on 8 cores. Its longest check was the spec check of the converter configuration (796 s).
+Minutes of each bench in that run, from the file times of its run folders (`scripts/bench_times.py`). Each run is one job on one core, but the three configurations run at once and their pools overlap, so these are minutes of wall time that include waiting for a core, not CPU minutes. The whole `.ci/run` took 15.0 minutes on 8 cores. Its longest check was the spec check of the converter configuration (796 s). A second clean-clone run, of commit 9b7397b, whose netlists, benches and configurations are those of 393b94b, gave the same figures to the last digit but took 33.3 minutes: every bench took about twice as long (207.6 bench-minutes in all against 94.6, sine64 at most 14.9 against 8.0 minutes), so the machine ran at about half the speed. The 30-minute aim therefore holds only at the speed of the first run (signoff/pending, ci_time).
 
 | Configuration | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|---|
