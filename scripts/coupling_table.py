@@ -5,7 +5,8 @@ import collections
 import re
 import sys
 
-SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+from reduce_extraction import ExtractionError, logical_lines, value
+
 CLOCKS = ("TRK", "TRKB", "EQB")
 SUPPLIES = ("VDD", "VSS")
 
@@ -18,57 +19,33 @@ SIDES = [
 ]
 
 
-class ExtractionError(Exception):
-    pass
-
-
-def value(text):
-    text = text.lower()
-    try:
-        if text and text[-1] in SUFFIX:
-            return float(text[:-1]) * SUFFIX[text[-1]]
-        return float(text)
-    except ValueError:
-        raise ExtractionError(f"not a capacitance: {text}") from None
-
-
 def read(lines):
     """Capacitance between every two nets (F), keyed by the sorted pair of upper-case names."""
     coupling = collections.defaultdict(float)
     header = ended = False
-    logical = []
-    for number, line in enumerate(lines, 1):
-        line = line.rstrip("\n")
-        if line.startswith("+"):
-            if not logical:
-                raise ExtractionError(f"line {number}: a continuation line opens the file")
-            logical[-1][1] += " " + line[1:].strip()
-        else:
-            logical.append([number, line])
-
-    for number, line in logical:
+    for line in logical_lines(lines):
         fields = line.split()
         if not fields or fields[0].startswith("*"):
             continue
         word = fields[0].lower()
         if word == ".subckt":
             if header:
-                raise ExtractionError(f"line {number}: more than one subcircuit")
+                raise ExtractionError("more than one subcircuit")
             header = True
         elif word == ".ends":
             ended = True
         elif not header or ended:
-            raise ExtractionError(f"line {number}: outside the subcircuit: {line}")
+            raise ExtractionError(f"outside the subcircuit: {line}")
         elif word.startswith("c") and len(fields) == 4:
             first, second = fields[1].upper(), fields[2].upper()
             capacitance = value(fields[3])
             if capacitance < 0 or first == second:
-                raise ExtractionError(f"line {number}: unread capacitor: {line}")
+                raise ExtractionError(f"unread capacitor: {line}")
             coupling[tuple(sorted((first, second)))] += capacitance
         elif word.startswith("x") and len(fields) >= 4:
             continue
         else:
-            raise ExtractionError(f"line {number}: unread line: {line}")
+            raise ExtractionError(f"unread line: {line}")
 
     if not header or not ended:
         raise ExtractionError("no complete subcircuit")
@@ -111,7 +88,7 @@ def main(argv=None):
     try:
         with open(arguments.extraction) as handle:
             coupling = read(handle.readlines())
-    except (OSError, UnicodeDecodeError, ExtractionError) as error:
+    except (OSError, UnicodeDecodeError, ValueError, ExtractionError) as error:
         print(f"error: {arguments.extraction}: {error}", file=sys.stderr)
         return 2
 
