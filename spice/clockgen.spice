@@ -60,7 +60,7 @@ xsb1 VDD VSS pb_pre stbb_pre clockgen_inv wn=1.5 wp=3   $ same as xsa1
 xsb2 VDD VSS stbb_pre STBB clockgen_inv wn=6 wp=12   $ same as xsa2
 
 * STAGE 0 EQUALIZE
-* EQB is low for about 2 ns while PB is high and PA low, so stage 0 is reset after its comparators
+* EQB is low for about 2.4 ns while PB is high and PA low, so stage 0 is reset after its comparators
 * have decided and then tracks the T/H for the rest of the phase. The delays are long-channel
 * inverters, slower at slow where the comparators decide later. TRACK holds PB high, so the end
 * delay keeps EQB high in track mode.
