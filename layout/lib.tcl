@@ -24,8 +24,7 @@ namespace eval lay {
     variable edgejumpers {} ;# patterns of nets whose jumpers stand at x = edgex, outside the devices
     variable edgex -2.0
     variable quiet {}       ;# patterns of nets whose risers no jumper of another net runs along
-    variable matched {}     ;# {nets rows}, tracks of nets in the channel of a row take their common extent (every row if none)
-    variable padding {}     ;# {net row length} lengthens the track of net in the channel of row
+    variable matched {}     ;# groups of nets whose tracks take their common extent in every channel
     variable packed {}      ;# patterns of nets that share lanes with nets of the same role
     variable packgap 6.0    ;# least gap between tracks in one lane before jumpers stretch them
     variable bussed {}      ;# patterns of nets whose channel tracks are stubs joined by a metal5 bus
@@ -1035,7 +1034,6 @@ proc lay::join {labelled} {
         set tracks($net) $sorted
     }
     match
-    pad
     lanecheck
 
     # The metal3 pads are widened to the minimum area.
@@ -1119,14 +1117,12 @@ proc lay::busmetal {jumpers} {
 proc lay::match {} {
     variable tracks
     variable matched
-    foreach entry $matched {
-        lassign $entry group only
+    foreach group $matched {
         set extent [dict create]
         foreach net $group {
             if {![info exists tracks($net)]} { error "matched net $net has no track" }
             foreach t $tracks($net) {
                 lassign $t y x1 x2 rows
-                if {[llength $only] > 0 && [lsearch -exact $only $rows] < 0} continue
                 if {[dict exists $extent $rows]} {
                     lassign [dict get $extent $rows] lo hi
                     dict set extent $rows [list [expr {min($lo, $x1)}] [expr {max($hi, $x2)}]]
@@ -1144,28 +1140,6 @@ proc lay::match {} {
             }
             set tracks($net) $stretched
         }
-    }
-}
-
-# Lengthens a track at its right end, where a lighter net of a matched group gains capacitance.
-proc lay::pad {} {
-    variable tracks
-    variable padding
-    foreach entry $padding {
-        lassign $entry net row length
-        if {![info exists tracks($net)]} { error "padded net $net has no track" }
-        set found 0
-        set padded {}
-        foreach t $tracks($net) {
-            lassign $t y x1 x2 rows
-            if {[lsearch -exact $rows $row] >= 0} {
-                set x2 [expr {$x2 + $length}]
-                set found 1
-            }
-            lappend padded [list $y $x1 $x2 $rows]
-        }
-        if {!$found} { error "$net has no track in the channel of row $row" }
-        set tracks($net) $padded
     }
 }
 

@@ -223,10 +223,10 @@ proc draw {root} {
     # The two nets of a preamplifier output or ring tap pair run the same length in every channel.
     set lay::matched {}
     foreach name $lay::order {
-        if {[regexp {^xeqa(m?[0-9]+)$} $name -> k]} { lappend lay::matched [list [list A[string toupper $k]P A[string toupper $k]N] {}] }
+        if {[regexp {^xeqa(m?[0-9]+)$} $name -> k]} { lappend lay::matched [list A[string toupper $k]P A[string toupper $k]N] }
         if {[regexp {^xring([0-9]+)$} $name -> k] && $k < 9} {
             set tap [lindex [lindex [lay::device $name] 0] 1]
-            if {[string match R*P $tap]} { lappend lay::matched [list [list $tap [string range $tap 0 end-1]N] {}] }
+            if {[string match R*P $tap]} { lappend lay::matched [list $tap [string range $tap 0 end-1]N] }
         }
     }
 
