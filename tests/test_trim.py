@@ -3,8 +3,8 @@ import pytest
 
 from docfin.chain import dc_codes, transition, COMPARATOR_INPUTS
 from docfin.decode import ideal_word
-from docfin.midscale_trim import (ATTEMPTS, CONFIRM_STAIRS, FIRST_STAIRS, LSB, MID_CODE, PROBE_CODE, TARGET,
-                                  choose_code, clocked_search, stair_levels)
+from docfin.trim import (CONFIRM_STAIRS, FIRST_STAIRS, LSB, STAIR_STEP, TARGET, TrimError, checked_step, correct,
+                         read_staircase, stair_levels)
 
 
 def test_transition_found_between_points_nearest_target():
@@ -16,22 +16,6 @@ def test_transition_found_between_points_nearest_target():
     assert transition(x, np.full(10, 40), 40, 2.0) is None
     with pytest.raises(ValueError):
         transition(x, codes[:5], 40, 2.0)
-
-
-@pytest.mark.parametrize("error_lsb, code", [(0.0, 16), (-0.5, 20), (0.5, 12), (-0.3, 18), (0.3, 14)])
-def test_code_choice_cancels_known_error(error_lsb, code):
-    step = 1.6e-3
-    before = TARGET + error_lsb * LSB
-    found_step, chosen = choose_code(before, before + (PROBE_CODE - MID_CODE) * step)
-    assert found_step == pytest.approx(step)
-    assert chosen == code
-
-
-def test_code_choice_clamps_and_refuses_a_reversed_trim():
-    assert choose_code(TARGET - 0.2, TARGET - 0.2 + 4 * 1.6e-3)[1] == 31
-    assert choose_code(TARGET + 0.2, TARGET + 0.2 + 4 * 1.6e-3)[1] == 0
-    with pytest.raises(ValueError):
-        choose_code(TARGET, TARGET - 4 * 1.6e-3)
 
 
 def test_dc_codes_from_comparator_signs():
@@ -46,17 +30,27 @@ def test_dc_codes_from_comparator_signs():
     assert list(dc_codes(vectors)) == [10, 40, 40, 41, 65]
 
 
-def test_staircases_straddle_the_target():
-    levels = stair_levels(FIRST_STAIRS)
-    assert levels[0] < TARGET - 0.5 * LSB and levels[-1] > TARGET + 0.5 * LSB
-    assert np.all(np.diff(levels) > 0)
-    confirm = stair_levels(CONFIRM_STAIRS)
-    assert confirm[0] < TARGET - 0.4 * LSB and confirm[-1] > TARGET + 0.4 * LSB
-    assert np.mean(confirm) == pytest.approx(TARGET)
+# CODE CHOICE
+@pytest.mark.parametrize("error_lsb, code", [(0.0, 16), (-0.5, 20), (0.5, 12), (-0.3, 18), (0.3, 14)])
+def test_code_choice_cancels_known_error(error_lsb, code):
+    step = 1.6e-3
+    before = TARGET + error_lsb * LSB
+    found_step = checked_step((16, before), (20, before + 4 * step))
+    assert found_step == pytest.approx(step)
+    assert checked_step((20, before + 4 * step), (16, before)) == pytest.approx(step)
+    assert correct(16, before, found_step) == code
+
+
+def test_code_choice_clamps_and_refuses_a_reversed_trim():
+    assert correct(16, TARGET - 0.2, 1.6e-3) == 31
+    assert correct(16, TARGET + 0.2, 1.6e-3) == 0
+    with pytest.raises(TrimError):
+        checked_step((16, TARGET), (20, TARGET - 4 * 1.6e-3))
+    with pytest.raises(TrimError):
+        checked_step((16, TARGET), (20, TARGET))
 
 
 def test_correction_moves_a_clocked_transition_onto_the_target():
-    from docfin.midscale_trim import correct
     step = 1.6e-3
     assert correct(20, TARGET + 0.25 * LSB, step) == 18
     assert correct(20, TARGET - 0.25 * LSB, step) == 22
@@ -64,65 +58,94 @@ def test_correction_moves_a_clocked_transition_onto_the_target():
     assert correct(30, TARGET - 0.5 * LSB, step) == 31
 
 
-def test_staircase_error_inside_and_beyond():
-    from docfin.midscale_trim import staircase_error
+# STAIRCASE READING
+def test_staircases_straddle_the_target():
+    levels = stair_levels(FIRST_STAIRS)
+    assert levels[0] < TARGET - 0.4 * LSB and levels[-1] > TARGET + 0.4 * LSB
+    assert np.all(np.diff(levels) == pytest.approx(STAIR_STEP))
+    confirm = stair_levels(CONFIRM_STAIRS)
+    assert confirm[0] < TARGET - 0.3 * LSB and confirm[-1] > TARGET + 0.3 * LSB
+    assert np.mean(confirm) == pytest.approx(TARGET)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_staircase_reads_a_known_transition(order):
     levels = stair_levels(FIRST_STAIRS)
     codes = np.where(levels > TARGET + 0.2 * LSB, 41, 40)
-    error, found = staircase_error(levels, codes)
-    assert found is not None
-    assert error == pytest.approx(0.2, abs=0.04)
-    error, found = staircase_error(levels, np.full(levels.size, 40))
-    assert found is None
-    assert error == pytest.approx((levels[-1] - TARGET) / LSB)
-    assert error > 0.5
+    reading = read_staircase(16, levels[::order], codes[::order])
+    assert reading.found
+    assert reading.transition == pytest.approx(TARGET + 0.2 * LSB)
+    low = read_staircase(16, levels[::order], np.where(levels > TARGET - 0.3 * LSB, 41, 40)[::order])
+    assert low.transition == pytest.approx(TARGET - 0.3 * LSB)
 
 
-class Converter:
-    """A clocked converter whose 40 to 41 transition lies at `offset` + (code - 16) * step."""
-
-    def __init__(self, offset, step=1.6e-3):
-        self.offset, self.step, self.calls = offset, step, []
-
-    def measure(self, code, stairs):
-        self.calls.append((code, stairs))
-        levels = stair_levels(stairs)
-        place = self.offset + (code - MID_CODE) * self.step
-        return levels, np.where(levels > place, 41, 40)
-
-
-@pytest.mark.parametrize("offset_lsb", [-0.3, 0.2, 0.37, 0.9, -1.4])
-def test_clocked_search_reports_what_it_measured(offset_lsb):
-    converter = Converter(TARGET + offset_lsb * LSB)
-    code, error, found, tried = clocked_search(converter.measure, MID_CODE, converter.step)
-    true_error = abs(converter.offset + (code - MID_CODE) * converter.step - TARGET) / LSB
-    assert found
-    assert error == pytest.approx(true_error, abs=0.05 + 1e-9)
-    assert error <= 0.25
-    assert code in [trial for trial, _ in tried]
-    assert len(tried) <= ATTEMPTS
-    assert converter.calls[0][1] == FIRST_STAIRS
-    assert all(stairs == CONFIRM_STAIRS for _, stairs in converter.calls[1:])
-
-
-def test_clocked_search_stops_when_no_correction_is_needed():
-    converter = Converter(TARGET + 0.02 * LSB)
-    code, error, found, tried = clocked_search(converter.measure, MID_CODE, converter.step)
-    assert (code, found, len(tried)) == (MID_CODE, True, 1)
-    assert error == pytest.approx(0.0, abs=0.06)
-
-
-def test_clocked_search_gives_up_after_its_attempts():
-    # the trim moves the transition three times less than the ramps said, so each correction falls short
-    converter = Converter(TARGET + 3.0 * LSB, step=0.5e-3)
-    code, error, found, tried = clocked_search(converter.measure, MID_CODE, 1.5e-3)
-    assert len(tried) == ATTEMPTS
-    assert not found
-
-
-def test_a_staircase_that_crosses_without_the_transition_fails():
-    from docfin.midscale_trim import beyond
+def test_staircase_beyond_either_end_gives_an_estimate_outside_it():
     levels = stair_levels(FIRST_STAIRS)
-    with pytest.raises(ValueError):
-        beyond(levels, np.array([39] * 6 + [42] * 6))
-    assert beyond(levels, np.full(levels.size, 41)) < levels[0]
-    assert beyond(levels, np.full(levels.size, 40)) > levels[-1]
+    above = read_staircase(16, levels, np.full(levels.size, 40))
+    assert not above.found and above.transition > levels[-1]
+    below = read_staircase(16, levels, np.full(levels.size, 41))
+    assert not below.found and below.transition < levels[0]
+    far = read_staircase(16, levels, np.where(levels > TARGET, 43, 42))
+    next_to = read_staircase(16, levels, np.where(levels > TARGET, 42, 41))
+    assert next_to.transition == pytest.approx(TARGET - LSB)
+    next_to = read_staircase(16, levels, np.where(levels > TARGET, 40, 39))
+    assert next_to.transition == pytest.approx(TARGET + LSB)
+    assert not far.found and far.transition == pytest.approx(levels[0] - 1.5 * LSB)
+    assert above.transition == pytest.approx(levels[-1] + STAIR_STEP)
+    assert below.transition == pytest.approx(levels[0] - STAIR_STEP)
+
+
+def test_a_missing_code_beside_the_transition_is_read():
+    # 41 then 43 half an LSB above the transition, as at fast
+    levels = stair_levels(12)
+    codes = np.array([39] + [40] * 5 + [41] * 5 + [43])
+    reading = read_staircase(16, levels, codes)
+    assert reading.found
+    assert reading.transition == pytest.approx(TARGET)
+
+
+def test_one_flickering_stair_is_read_at_its_middle():
+    levels = stair_levels(12)
+    codes = np.where(levels > TARGET, 41, 40)
+    codes[7] = 40            # 41, 40, 41 over two stairs
+    reading = read_staircase(16, levels, codes)
+    assert reading.found
+    assert reading.transition == pytest.approx(TARGET + 0.1 * LSB)
+
+
+@pytest.mark.parametrize("codes", [
+    [40] * 5 + [41, 40, 40, 41] + [41] * 3,        # 41, 40, 40, 41: two stairs back
+    [40] * 5 + [41] * 4 + [40] * 3,                # falls back at the top
+    [41] * 6 + [40] * 6,                           # reversed
+    [40] * 3 + [0] + [40] * 4 + [41] * 4,          # a stray code in the run
+    [39] * 6 + [42] * 6,                           # no 40 or 41 at the step
+    [40] * 6 + [41] * 5 + [80],                    # a stray code at the end
+    [40] * 6 + [41] * 5 + [44],                    # three codes on in half an LSB
+])
+def test_garbled_or_non_monotonic_staircase_fails(codes):
+    with pytest.raises(TrimError):
+        read_staircase(16, stair_levels(FIRST_STAIRS), np.array(codes))
+
+
+@pytest.mark.parametrize("codes", [
+    None,
+    np.full(FIRST_STAIRS - 1, 40),
+    np.full((2, FIRST_STAIRS), 40),
+    np.full(FIRST_STAIRS, 40.0),
+    np.full(FIRST_STAIRS, 81),
+    np.full(FIRST_STAIRS, -1),
+    np.array(["40"] * FIRST_STAIRS),
+])
+def test_missing_or_garbled_capture_fails(codes):
+    with pytest.raises(TrimError):
+        read_staircase(16, stair_levels(FIRST_STAIRS), codes)
+
+
+def test_staircase_source_holds_the_first_level_through_the_warm_up():
+    from docfin.midscale_trim import WARMUP, stair_source
+    from docfin.stimulus import FIRST_EDGE, PERIOD
+    points = np.array(stair_source(np.array([0.001, 0.002, 0.004])).split(), dtype=float)
+    times, values = points[0::2], points[1::2]
+    assert np.all(np.diff(times) > 0)
+    edges = FIRST_EDGE + PERIOD * np.arange(WARMUP + 3)
+    assert np.interp(edges, times, values) == pytest.approx([0.001] * WARMUP + [0.001, 0.002, 0.004])

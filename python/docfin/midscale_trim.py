@@ -1,6 +1,5 @@
-"""Midscale trim search: slow ramps in track mode give the transition and the trim step, and short
-clocked staircases around the target correct the code for what track mode does not see and confirm
-it, all in one ngspice start."""
+"""Midscale trim on transistors: slow ramps in track mode predict the transition and the trim step,
+and the production procedure sets the code from clocked staircases, all in one ngspice start."""
 
 import os
 import sys
@@ -12,32 +11,21 @@ from .measure import CaptureError
 from .record import COLUMNS, convert
 from .session import Session, SpiceError
 from .stimulus import FIRST_EDGE, PERIOD, held_pwl
+from .trim import FIRST_STAIRS, LSB, STAIR_STEP, TARGET, TrimError, TrimRangeError, set_trim
 
-LSB = 1.0 / 81
-TARGET = LSB / 2          # the 40 to 41 transition of an ideal mid-tread quantizer
 MID_CODE = 16
-PROBE_CODE = 20
 WARMUP = 3
-FIRST_STAIRS = 12         # the first staircase spans +-0.55 LSB around the target
-CONFIRM_STAIRS = 10       # a confirmation spans +-0.45 LSB
-STAIR_STEP = 0.1 * LSB
-ATTEMPTS = 3              # clocked staircases at most
 
 
 def trim_sources(code, vdd):
     return {bit: (vdd if (code >> bit) & 1 else 0.0) for bit in range(5)}
 
 
-def stair_levels(count):
-    return TARGET + (np.arange(count) - (count - 1) / 2) * STAIR_STEP
-
-
 RAMP_LOW, RAMP_HIGH, RAMP_TIME = -0.035, 0.045, 3.2e-6
 
 
-def stair_source(count):
+def stair_source(levels):
     """PWL points of a staircase in volts of x, behind its warm-up samples."""
-    levels = stair_levels(count)
     return held_pwl(np.concatenate([np.full(WARMUP, levels[0]), levels]))
 
 
@@ -69,14 +57,14 @@ def deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def set_trim(session, code, vdd):
+def apply_code(session, code, vdd):
     for bit, level in trim_sources(code, vdd).items():
         session.command(f"alter vtrim{bit} dc = {level}")
 
 
 def ramp_transition(session, code, vdd):
     """The 40 to 41 transition from a ramp up and back in track mode: (mean, lag between directions)."""
-    set_trim(session, code, vdd)
+    apply_code(session, code, vdd)
     session.command(f"tran 20n {RAMP_TIME:.4e}")
     x = session.vector("v(srcp)") - session.vector("v(srcn)")
     codes = dc_codes({name: session.vector(name) for name in comparator_vectors()})
@@ -87,11 +75,11 @@ def ramp_transition(session, code, vdd):
     return (found[0] + found[1]) / 2, abs(found[0] - found[1])
 
 
-def staircase(session, code, vdd, folder, stairs):
-    """Clocked conversion of a staircase centred on the target; returns (levels, codes)."""
-    set_trim(session, code, vdd)
-    count = WARMUP + stairs
-    session.command(f"alter @vstair[pwl] = [ {stair_source(stairs)} ]")
+def staircase(session, code, vdd, folder, levels):
+    """Output codes of a clocked conversion of held levels behind the warm-up samples."""
+    apply_code(session, code, vdd)
+    count = WARMUP + len(levels)
+    session.command(f"alter @vstair[pwl] = [ {stair_source(levels)} ]")
     session.command("alter vtrack dc = 0")
     session.command("alter vselect dc = 0")
     session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
@@ -104,63 +92,7 @@ def staircase(session, code, vdd, folder, stairs):
     session.command("set wr_singlescale")
     session.command(f"wrdata {os.path.join(folder, 'staircase.txt')} " + " ".join(COLUMNS[1:]))
     record = convert(os.path.join(folder, "staircase.txt"), FIRST_EDGE, PERIOD, count)
-    return stair_levels(stairs), record["codes"][WARMUP:]
-
-
-def choose_code(before, probe):
-    """Trim step per code, and the code that puts the transition nearest the target."""
-    step = (probe - before) / (PROBE_CODE - MID_CODE)
-    if step <= 0:
-        raise ValueError(f"the trim moves the transition the wrong way ({step * 1e3:.3f} mV a code)")
-    return step, correct(MID_CODE, before, step)
-
-
-def correct(code, found, step):
-    """The code that moves a transition found at a given code onto the target."""
-    return int(np.clip(code + round((TARGET - found) / step), 0, 31))
-
-
-def staircase_error(levels, codes):
-    """(|transition - target| in LSB, transition or None); beyond the staircase the error is its half-width."""
-    clocked = transition(levels, codes, 40, TARGET)
-    if clocked is None:
-        return max(abs(levels[0] - TARGET), abs(levels[-1] - TARGET)) / LSB, None
-    return abs(clocked - TARGET) / LSB, clocked
-
-
-def beyond(levels, codes):
-    """Where a transition missing from a staircase must lie: one step past the end whose codes say so."""
-    codes = np.asarray(codes)
-    if np.all(codes > 40):
-        return levels[0] - STAIR_STEP
-    if np.all(codes <= 40):
-        return levels[-1] + STAIR_STEP
-    raise ValueError("the staircase codes cross 40 without a 40 to 41 transition")
-
-
-def clocked_search(measure, code, step):
-    """Staircases until the correction asks for no new code, at most ATTEMPTS.
-
-    measure(code, stairs) gives (levels, codes). Returns the measured code with the least error,
-    that error in LSB, whether its staircase held the transition, and every (code, error) tried.
-    A staircase resolves 0.1 LSB and a code moves about 0.13 LSB, so the correction can swing
-    between two neighbours; the search stops at a code it has already measured.
-    """
-    tried = []
-    results = {}
-    stairs = FIRST_STAIRS
-    while True:
-        levels, codes = measure(code, stairs)
-        error, clocked = staircase_error(levels, codes)
-        tried.append((code, error))
-        results[code] = (error, clocked is not None)
-        corrected = correct(code, clocked if clocked is not None else beyond(levels, codes), step)
-        if corrected in results or len(tried) == ATTEMPTS:
-            break
-        code = corrected
-        stairs = CONFIRM_STAIRS
-    best = min(results, key=lambda trial: (not results[trial][1], results[trial][0]))
-    return best, results[best][0], results[best][1], tried
+    return record["codes"][WARMUP:]
 
 
 def main():
@@ -180,35 +112,38 @@ def main():
         session.command("set num_threads=1")
         session.command(f"source {path}")
 
-        # ramps in track mode at mid code and at a probe code
-        before, lag = ramp_transition(session, MID_CODE, vdd)
-        probe, _ = ramp_transition(session, PROBE_CODE, vdd)
-        step, code = choose_code(before, probe)
+        # ramps in track mode predict, clocked staircases decide
+        ramps = {}
 
-        # clocked staircases: a correction for what track mode misses, then a confirmation
-        final, after, found, tried = clocked_search(
-            lambda trial, stairs: staircase(session, trial, vdd, folder, stairs), code, step)
-    except (SpiceError, CaptureError, ValueError) as error:
+        def predict(code):
+            ramps[code] = ramp_transition(session, code, vdd)
+            return ramps[code][0]
+
+        result = set_trim(lambda code, levels: staircase(session, code, vdd, folder, levels), predict, MID_CODE)
+    except TrimRangeError as error:
+        print(f"error: {error}; staircases at codes {[code for code, _ in error.result.measurements]}", file=sys.stderr)
+        return 1
+    except (SpiceError, CaptureError, TrimError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
         session.close()
-    if not found:
-        # a transition outside every staircase has no measured error, only a bound
-        print(f"error: no staircase held the 40 to 41 transition; codes and errors tried {tried}", file=sys.stderr)
-        return 1
 
-    print(f"error_before_lsb = {(before - TARGET) / LSB:.4f}")
-    print(f"trim_step_mv = {step * 1e3:.4f}")
-    print(f"track_code = {code}")
-    print(f"first_staircase_error_lsb = {tried[0][1]:.4f}")
-    print(f"staircases = {len(tried)}")
-    print(f"chosen_code = {final}")
+    track_before, lag = ramps[MID_CODE]
+    track_code, first = result.measurements[0]
+    first_error = abs(first - TARGET) / LSB if first is not None else (FIRST_STAIRS - 1) / 2 * STAIR_STEP / LSB
+    print(f"error_before_lsb = {result.error_before_lsb:.4f}")
+    print(f"track_error_before_lsb = {(track_before - TARGET) / LSB:.4f}")
+    print(f"trim_step_mv = {result.step_v * 1e3:.4f}")
+    print(f"track_code = {track_code}")
+    print(f"first_staircase_error_lsb = {first_error:.4f}")
+    print(f"staircases = {len(result.measurements)}")
+    print(f"chosen_code = {result.code}")
     print(f"ramp_lag_mv = {lag * 1e3:.4f}")
-    print(f"track_error_after_lsb = {(before + (code - MID_CODE) * step - TARGET) / LSB:.4f}")
-    print(f"clocked_transition_found = {int(found)}")
+    print(f"track_error_after_lsb = {(track_before + (track_code - MID_CODE) * result.step_v - TARGET) / LSB:.4f}")
+    print("clocked_transition_found = 1")
     print(f"staircase_step_lsb = {STAIR_STEP / LSB:.3f}")
-    print(f"error_after_lsb = {after:.4f}")
+    print(f"error_after_lsb = {result.error_after_lsb:.4f}")
     return 0
 
 
