@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BENCHES := sine64 sine150 startup stage0_offset stage0_crossings midscale_trim residue overrange stage_gains strobe_kick ladder_loop
 
-.PHONY: deps sim test pytest signoff plots layout extract crossed $(BENCHES)
+.PHONY: deps sim test pytest rtl signoff plots layout extract crossed $(BENCHES)
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
@@ -11,10 +11,15 @@ deps:
 # sine64 record at tt: codes in build/signoff/docfin.sim.sine64/spec/sine64/tt/codes.txt
 sim: deps sine64
 
-test: deps pytest layout extract signoff
+test: deps pytest layout extract rtl signoff
 
 pytest:
 	python3 -m pytest -q tests
+
+# docfin_digital for the d_cosim instances of sine64, sine150 and overrange
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/docfin_digital.vvp -c rtl/docfin_digital.f
 
 # every configuration at once, each log printed whole when all have ended; a failure in one still runs the rest
 signoff:
@@ -26,7 +31,7 @@ signoff:
 	for config in $(CONFIGS); do echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; done; \
 	exit $$status
 
-$(BENCHES): deps
+$(BENCHES): deps rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # README plots from the last signoff run (needs matplotlib)

@@ -50,15 +50,29 @@ cl12 c12 0 10f
 cl13 c13 0 10f
 cl14 c14 0 10f
 
-.tran 50p 170n
+* DECODER
+* docfin_digital in Icarus (make rtl builds the .vvp). The first node of each vector is its most
+* significant bit. Every bridge and the model get 1 ps in place of their 1 ns default delays, and
+* reset is released before the first sample is registered.
+vrst rstn 0 pwl(0 0 3.5n 0 3.6n {vdd})
+abits [clk rstn c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0]
++ [dclk drstn dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] logic_in
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+adigital [dclk drstn dc14 dc13 dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0]
++ [ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0 dovr] docfin_digital
+.model docfin_digital d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/docfin_digital.vvp"] delay=1p
+alevels [ddout6 ddout5 ddout4 ddout3 ddout2 ddout1 ddout0 dovr] [dout6 dout5 dout4 dout3 dout2 dout1 dout0 ovr] logic_out
+.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)
+
+.tran 50p 180n
 
 .control
 set num_threads=1
-save v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
+save v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(ovr)
 run
-linearize v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
+linearize v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(ovr)
 set wr_vecnames
 set wr_singlescale
-wrdata capture.txt v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14)
+wrdata capture.txt v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(ovr)
 .endc
 .end

@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from docfin.decode import ideal_word
-from docfin.record import COLUMNS, read_times
+from docfin.decode import decode_word, ideal_word
+from docfin.record import COLUMNS, DECODER, decoder_times, read_times
 
 PERIOD = 10e-9
 FIRST = 41e-9
@@ -17,11 +17,12 @@ def source(t, amplitude=0.5):
     return amplitude * np.sin(2 * np.pi * FREQUENCY * t)
 
 
-def write_capture(path, delay=0.0, amplitude=0.5, shifts=None, step=0.25e-9, stop=700e-9):
+def write_capture(path, delay=0.0, amplitude=0.5, shifts=None, step=0.25e-9, stop=720e-9, decoded=None):
     """A capture whose latch outputs hold the ideal word of the input at edge + delay.
 
     shifts maps a sample to an offset in LSB: that sample gets the word of its input plus
-    the offset, to plant a known code error.
+    the offset, to plant a known code error. The decoder's outputs hold the decode of each
+    word, or the (code, flag) that decoded maps a sample to.
     """
     time = np.arange(0, stop + step / 2, step)
     edges = FIRST + PERIOD * np.arange(SAMPLES)
@@ -44,7 +45,16 @@ def write_capture(path, delay=0.0, amplitude=0.5, shifts=None, step=0.25e-9, sto
             window = np.abs(time - reads[sample, bit]) < 4e-9
             level[window] = SUPPLY * bits[sample, bit]
         columns[f"v(c{bit})"] = level
-    write_columns(path, {name: columns[name] for name in COLUMNS})
+
+    outputs = [(decoded or {}).get(index, decode_word(word)) for index, word in enumerate(words)]
+    reads = decoder_times(FIRST, PERIOD, SAMPLES)
+    for bit, name in enumerate(DECODER):
+        level = np.zeros_like(time)
+        for sample, (code, flag) in enumerate(outputs):
+            value = flag if bit == 7 else (code >> bit) & 1
+            level[np.abs(time - reads[sample]) < 4e-9] = SUPPLY * value
+        columns[name] = level
+    write_columns(path, {name: columns[name] for name in COLUMNS + DECODER})
     return edges
 
 

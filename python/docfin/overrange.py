@@ -18,7 +18,8 @@ def main(argv=None):
     parser.add_argument("--low", type=int, required=True, help="a sample taken at the negative level")
     arguments = parser.parse_args(argv)
     try:
-        record = convert(os.path.join(arguments.folder, "capture.txt"), arguments.first, arguments.period, arguments.samples)
+        record = convert(os.path.join(arguments.folder, "capture.txt"), arguments.first, arguments.period, arguments.samples,
+                         decoder=True)
     except CaptureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -28,6 +29,8 @@ def main(argv=None):
     print(f"low_code = {codes[arguments.low]}")
     print(f"low_flag = {flags[arguments.low]}")
     print(f"undecided_bits = {record['undecided']}")
+    print(f"decoder_mismatches = {record['decoder_mismatches']}")
+    print(f"decoder_unknown_bits = {record['decoder_unknown_bits']}")
     return 0
 
 

@@ -22,7 +22,7 @@ def main(argv=None):
 
     path = os.path.join(arguments.folder, arguments.capture)
     try:
-        record = convert(path, arguments.first, arguments.period, arguments.samples)
+        record = convert(path, arguments.first, arguments.period, arguments.samples, decoder=True)
     except CaptureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -32,9 +32,10 @@ def main(argv=None):
     sndr, sfdr, spur = spectrum_figures(record["codes"], arguments.bin)
 
     with open(os.path.join(arguments.folder, "codes.txt"), "w") as stream:
-        stream.write("sample code flag error\n")
-        for index, (code, flag, error) in enumerate(zip(record["codes"], record["flags"], errors)):
-            stream.write(f"{index} {code} {flag} {error}\n")
+        stream.write("sample code flag error reference_code reference_flag\n")
+        rows = zip(record["codes"], record["flags"], errors, record["reference_codes"], record["reference_flags"])
+        for index, (code, flag, error, reference, raised) in enumerate(rows):
+            stream.write(f"{index} {code} {flag} {error} {reference} {raised}\n")
 
     print(f"max_error_lsb = {worst}")
     print(f"worst_sample = {where}")
@@ -45,6 +46,8 @@ def main(argv=None):
     print(f"undecided_bits = {record['undecided']}")
     print(f"overrange_flags = {int(record['flags'].sum())}")
     print(f"full_scale_v = {record['full_scale']:.4f}")
+    print(f"decoder_mismatches = {record['decoder_mismatches']}")
+    print(f"decoder_unknown_bits = {record['decoder_unknown_bits']}")
     return 0
 
 
