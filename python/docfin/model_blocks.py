@@ -1,0 +1,438 @@
+"""Block simulations of the whole core in one ngspice start, reduced to the real-number model's parameters."""
+
+import os
+import time as clock
+
+import numpy as np
+
+from .chain import COMPARATOR_INPUTS, core_text, instance
+from .decode import HI, LO, M0, STAGE_BITS
+from .gains import stage_figures
+from .kick import HOLD
+from .midscale_trim import trim_sources
+from .residue import stage_residue
+from .stimulus import FIRST_EDGE, PERIOD
+
+LSB = 1.0 / 81
+MID_CODE = 16
+PROBE_CODE = 20
+
+# Track-mode ramp of x, up and back, so that the lag of the chain cancels
+RAMP_LIMIT = 0.58         # volts of x, beyond the over-range crossings of stage 0
+RAMP_RATE = 2e5           # V/s, 0.2 mV/ns; the lag of about 1 mV each way cancels up and back
+FAST_RATE = 1e6           # V/s, from the end of the full ramp to the short one
+RAMP_MARGIN = 0.02        # crossings this close to the turning points are not paired
+TRIM_LOW, TRIM_HIGH = -0.035, 0.045
+
+# T/H bandwidth and noise
+AC_POINTS = "dec 10 1e6 2e10"
+NOISE_POINTS = "dec 10 1e5 2e10"
+NOISE_OUTPUT = ("s0f1p", "s0f1n")   # the stage 0 folder whose crossing lies at midscale
+
+# Clocked run, in LSB of x. The residue probe follows residue.py: a level on a crossing of every
+# stage, a near full-scale step away from the far end, and two slope samples 0.1 LSB either side.
+# The reference has one sample at its own level before it, because a residue of two samples back
+# is below a thousandth of the step.
+WARMUP = 2
+PROBE_LEVEL = 36 + 1 / 6
+FAR_LEVEL = -40
+PROBE_DELTA = 0.1
+HOLD_LEVELS = (-20, 0, 20)     # with the far level and the probe level, five
+APERTURE_SLOPE = 1e8      # V/s of x through the aperture samples, near a full-scale 45 MHz sine
+APERTURE_SPAN = 2e-9      # the ramp runs this long either side of its edge
+HELD_READ = HOLD["s0"] * PERIOD / 2 - 0.2e-9   # the held value is read just before stage 0 holds it
+
+STAGE_OF_BIT = {LO: 0, M0: 0, HI: 0, **{bit: stage for stage, bits in enumerate(STAGE_BITS) for bit in bits}}
+
+
+class BlockError(ValueError):
+    """A block simulation that does not give the parameter it is run for."""
+
+
+# DECK
+
+def ramp_corners():
+    """(time, x) corners of the track-mode input: the full ramp up and back at mid code, a fast
+    run to the short ramp, and the short ramp up and back at the probe code."""
+    full = 2 * RAMP_LIMIT / RAMP_RATE
+    short = (TRIM_HIGH - TRIM_LOW) / RAMP_RATE
+    corners = [(0.0, -RAMP_LIMIT), (full, RAMP_LIMIT), (2 * full, -RAMP_LIMIT)]
+    corners.append((corners[-1][0] + (TRIM_LOW + RAMP_LIMIT) / FAST_RATE, TRIM_LOW))
+    corners += [(corners[-1][0] + short, TRIM_HIGH), (corners[-1][0] + 2 * short, TRIM_LOW)]
+    return corners
+
+
+def deck(header, netlist, vdd):
+    nodes = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vrefp": "vrefp", "vrefn": "vrefn",
+             "clk": "clk", "track": "track"}
+    nodes |= {f"trim{bit}": f"trim{bit}" for bit in range(5)}
+    nodes |= {f"c{bit}": f"c{bit}" for bit in range(15)}
+    corners = ramp_corners()
+    ramp = " ".join(f"{t:.5e} {x:.5f}" for t, x in corners)
+    switch = corners[2][0]
+    lines = ["* docfin model block simulations", f".include {header}", f".include {netlist}", core_text(),
+             f"vdd vdd 0 {vdd}",
+             # dc 0 sets the operating point of the AC and noise runs at midscale; ac 1 is one volt of x
+             f"vramp ramp 0 dc 0 ac 1 pwl({ramp})",
+             "vstair stair 0 pwl(0 0 1 0)",
+             "vselect select 0 dc 1",
+             "bsrcp srcp 0 v=0.3+0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
+             "bsrcn srcn 0 v=0.3-0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
+             "rsrcp srcp inp 25", "rsrcn srcn inn 25",
+             "vrefp vrefps 0 0.55", "vrefn vrefns 0 0.05", "rrefp vrefps vrefp 100", "rrefn vrefns vrefn 100",
+             # The clock waits a second, so the ramps carry no clock breakpoints; it is moved in for the clocked run.
+             f"vclk clks 0 pulse(0 {vdd} 1 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+             "rclk clks clk 50",
+             f"vtrack tracks 0 dc {vdd}", "rtrack tracks track 1k"]
+    # the trim code steps from mid to the probe code where the full ramp ends
+    probe = trim_sources(PROBE_CODE, vdd)
+    for bit, level in trim_sources(MID_CODE, vdd).items():
+        lines += [f"vtrim{bit} trims{bit} 0 dc {level} pwl(0 {level} {switch:.5e} {level} {switch + 1e-9:.5e} {probe[bit]})",
+                  f"rtrim{bit} trims{bit} trim{bit} 1k"]
+    lines += [f"cl{bit} c{bit} 0 10f" for bit in range(15)]
+    lines.append(instance(nodes))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def saved_vectors():
+    names = ["v(srcp)", "v(srcn)", "v(xdut.thp)", "v(xdut.thn)", "v(xdut.pb)", "v(clk)"]
+    return names + [f"v(xdut.{node})" for pair in COMPARATOR_INPUTS.values() for node in pair]
+
+
+def comparator_signals(read):
+    """The fifteen comparator inputs, positive minus negative, by bit."""
+    return [read(f"v(xdut.{COMPARATOR_INPUTS[bit][0]})") - read(f"v(xdut.{COMPARATOR_INPUTS[bit][1]})")
+            for bit in range(15)]
+
+
+# CROSSINGS
+
+def zero_crossings(v, signal):
+    """Places in v where the signal changes sign, linear between points, with dF/dv there."""
+    v = np.asarray(v, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    places, slopes = [], []
+    for i in np.nonzero(np.sign(signal[:-1]) * np.sign(signal[1:]) < 0)[0]:
+        fraction = signal[i] / (signal[i] - signal[i + 1])
+        places.append(v[i] + fraction * (v[i + 1] - v[i]))
+        step = v[i + 1] - v[i]
+        slopes.append((signal[i + 1] - signal[i]) / step if step != 0 else np.nan)
+    return np.array(places), np.array(slopes)
+
+
+def paired_crossings(x, v, signal, span=(-RAMP_LIMIT + RAMP_MARGIN, RAMP_LIMIT - RAMP_MARGIN), tolerance=6e-3):
+    """Crossings of a ramp up and back, each the mean of its two directions, referred to v.
+
+    The ramp must turn once. Each crossing on the way up is paired with the nearest one of the
+    same slope sign on the way down, within tolerance (volts of v). A crossing without a partner
+    fails unless its x lies outside the span, and pairs outside it are dropped.
+    Returns (positions, slopes dF/dv) in increasing v.
+    """
+    x = np.asarray(x, dtype=float)
+    top = int(np.argmax(x))
+    if top == 0 or top == x.size - 1:
+        raise BlockError("the ramp does not turn")
+    found = []
+    for part in (slice(0, top + 1), slice(top, x.size)):
+        places, slopes = zero_crossings(v[part], signal[part])
+        inputs, _ = zero_crossings(x[part], signal[part])
+        order = np.argsort(places)
+        found.append((places[order], slopes[order], inputs[order]))
+    (up, up_slopes, up_x), (down, down_slopes, down_x) = found
+
+    pairs, alone = [], []
+    i = j = 0
+    while i < up.size and j < down.size:
+        if abs(up[i] - down[j]) <= tolerance and np.sign(up_slopes[i]) == np.sign(down_slopes[j]):
+            pairs.append(((up[i] + down[j]) / 2, (up_slopes[i] + down_slopes[j]) / 2, (up_x[i] + down_x[j]) / 2))
+            i += 1
+            j += 1
+        elif up[i] < down[j]:
+            alone.append(up_x[i])
+            i += 1
+        else:
+            alone.append(down_x[j])
+            j += 1
+    alone += list(up_x[i:]) + list(down_x[j:])
+    inside = [place for place in alone if span[0] <= place <= span[1]]
+    if inside:
+        raise BlockError(f"{len(inside)} crossings without a partner in the other direction, "
+                         f"the first at x = {1e3 * inside[0]:.2f} mV")
+    kept = [(place, slope) for place, slope, input_x in pairs if span[0] <= input_x <= span[1]]
+    return np.array([place for place, _ in kept]), np.array([slope for _, slope in kept])
+
+
+def static_transfer(x, v, limit=0.5):
+    """Cubic fit of v against x inside +-limit: coefficients from the constant term up."""
+    inside = np.abs(x) <= limit
+    if np.count_nonzero(inside) < 8:
+        raise BlockError("too few ramp points for the T/H transfer")
+    return np.polynomial.polynomial.polyfit(x[inside], v[inside], 3)
+
+
+# BANDWIDTH
+
+def corner_frequency(frequency, magnitude):
+    """The -3 dB frequency against the lowest-frequency gain, log-interpolated."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if frequency.size < 3 or np.any(np.diff(frequency) <= 0):
+        raise BlockError("the AC sweep has no increasing frequencies")
+    level = magnitude[0] / np.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0 or below[0] == 0:
+        raise BlockError("the T/H gain does not fall 3 dB inside the AC sweep")
+    i = below[0]
+    fraction = (magnitude[i - 1] - level) / (magnitude[i - 1] - magnitude[i])
+    return float(np.exp(np.log(frequency[i - 1]) + fraction * np.log(frequency[i] / frequency[i - 1])))
+
+
+# CLOCKED RUN
+
+def clocked_sequence():
+    """Per sample: level of x in LSB, slope of x in V/s through its edge; and the marks of the probes.
+
+    Marks give sample indices: the residue probe in residue.py's form, the static hold levels
+    and the aperture ramps (rising, falling).
+    """
+    samples = [(FAR_LEVEL, 0.0)] * WARMUP
+    start = len(samples)
+    samples += [(PROBE_LEVEL, 0.0)] * 2 + [(FAR_LEVEL, 0.0), (PROBE_LEVEL, 0.0),
+                                           (PROBE_LEVEL + PROBE_DELTA, 0.0), (PROBE_LEVEL - PROBE_DELTA, 0.0)]
+    residue_mark = {"reference": start + 1, "disturbed": start + 3, "plus": start + 4, "minus": start + 5}
+    holds = [WARMUP - 1, start + 1]
+    for level in HOLD_LEVELS:
+        holds.append(len(samples))
+        samples.append((level, 0.0))
+    ramps = (len(samples), len(samples) + 1)
+    samples += [(0.0, APERTURE_SLOPE), (0.0, -APERTURE_SLOPE)]
+    return samples, {"residue": residue_mark, "holds": holds, "ramps": ramps}
+
+
+def clocked_pwl(samples, first=FIRST_EDGE, period=PERIOD):
+    """(times, x) corners of the clocked input: each level settles 2 ns after the edge before its
+    own, and a sample with a slope ramps through its edge for APERTURE_SPAN either side."""
+    times, values = [0.0], [samples[0][0] * LSB - samples[0][1] * APERTURE_SPAN]
+    for index, (level, slope) in enumerate(samples):
+        edge = first + index * period
+        begin = level * LSB - slope * APERTURE_SPAN
+        if index > 0:
+            times += [edge - period + 2e-9, edge - period + 2.2e-9]
+            values += [values[-1], begin]
+        if slope:
+            times += [edge - APERTURE_SPAN, edge + APERTURE_SPAN]
+            values += [begin, level * LSB + slope * APERTURE_SPAN]
+    keep = [0] + [i for i in range(1, len(times)) if times[i] > times[i - 1]]
+    return np.array(times)[keep], np.array(values)[keep]
+
+
+def pole_response(times, values, instants, corner):
+    """Output of one pole at `corner` Hz driven by a piecewise-linear input from its settled start,
+    read at the given instants (exact for linear segments)."""
+    rate = 2 * np.pi * corner
+    grid = np.union1d(times, instants)
+    x = np.interp(grid, times, values)
+    y = np.empty_like(x)
+    y[0] = x[0]
+    for i in range(1, grid.size):
+        step = grid[i] - grid[i - 1]
+        slope = (x[i] - x[i - 1]) / step
+        decay = np.exp(-rate * step)
+        y[i] = x[i] - slope / rate + (y[i - 1] - x[i - 1] + slope / rate) * decay
+    return np.interp(instants, grid, y)
+
+
+def aperture_delay(difference, times, values, edges, corner, gain, search=(-1e-9, 1e-9)):
+    """Delay after the edge at which one pole, fed the same input, holds the measured difference
+    between the held values of the rising and the falling ramp sample (volts of v)."""
+    def predicted(delay):
+        held = pole_response(times, values, np.asarray(edges) + delay, corner)
+        return gain * (held[0] - held[1])
+
+    low, high = search
+    if (predicted(low) - difference) * (predicted(high) - difference) > 0:
+        raise BlockError(f"no aperture delay within {search[0] * 1e12:.0f} to {search[1] * 1e12:.0f} ps "
+                         "explains the held ramp samples")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (predicted(low) - difference) * (predicted(middle) - difference) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def crossing_time(time, signal, level, after, rising=True):
+    """First time after `after` at which the signal passes the level in the given direction."""
+    time = np.asarray(time)
+    signal = np.asarray(signal) - level
+    for i in np.nonzero(time[1:] > after)[0] + 1:
+        if (signal[i - 1] < 0 <= signal[i]) if rising else (signal[i - 1] > 0 >= signal[i]):
+            return time[i - 1] + signal[i - 1] / (signal[i - 1] - signal[i]) * (time[i] - time[i - 1])
+    raise BlockError(f"no {'rising' if rising else 'falling'} crossing of {level:.3f} V after {after * 1e9:.1f} ns")
+
+
+def hold_terms(tracked, held):
+    """Hold-mode error held - tracked as a cubic in the tracked value, constant term first."""
+    tracked = np.asarray(tracked, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if tracked.size < 5:
+        raise BlockError("a cubic hold error needs at least five levels")
+    return np.polynomial.polynomial.polyfit(tracked, held - tracked, 3)
+
+
+# ANALYSES
+
+def write_deck(folder, header, netlist, vdd):
+    path = os.path.join(folder, "model_blocks.sp")
+    with open(path, "w") as stream:
+        stream.write(deck(header, netlist, vdd))
+    return path
+
+
+def run(session, path, vdd):
+    """Every block simulation of the model in one ngspice start on the deck at path.
+
+    Returns the model parameters and the figures printed beside them.
+    """
+    session.command("set ngbehavior=hsa")
+    session.command("set num_threads=1")
+    session.command(f"source {path}")
+    session.command("save " + " ".join(saved_vectors()))
+    parameters = {}
+    figures = {"cpu": {}}
+    started = clock.process_time()
+
+    # track-mode ramps: the full one at mid code, the short one at the probe code
+    corners = ramp_corners()
+    session.command(f"tran 10n {corners[-1][0]:.5e}")
+    read = session.vector
+    time = read("time")
+    full = time <= corners[2][0]
+    x = (read("v(srcp)") - read("v(srcn)"))[full]
+    v = (read("v(xdut.thp)") - read("v(xdut.thn)"))[full]
+    signals = [signal[full] for signal in comparator_signals(read)]
+    crossings, slopes = [], []
+    for bit, signal in enumerate(signals):
+        places, gains = paired_crossings(x, v, signal)
+        if places.size == 0:
+            raise BlockError(f"comparator {bit} has no crossing on the ramp")
+        crossings.append(places)
+        slopes.append(gains)
+    parameters["crossings"] = crossings
+    parameters["slopes"] = slopes
+    parameters["saturation"] = [float(np.max(np.abs(signal))) for signal in signals]
+    parameters["transfer"] = static_transfer(x, v)
+    top = int(np.argmax(x))
+    for stage in range(4):
+        folders = [signals[bit][:top + 1] for bit in STAGE_BITS[stage]]
+        figures[f"stage{stage}"] = stage_figures(x[:top + 1], folders, stage)
+
+    short = time >= corners[3][0]
+    x = (read("v(srcp)") - read("v(srcn)"))[short]
+    v = (read("v(xdut.thp)") - read("v(xdut.thn)"))[short]
+    signals = [signal[short] for signal in comparator_signals(read)]
+    parameters["trim_step"] = trim_step(x, v, signals, crossings, PROBE_CODE - MID_CODE)
+    figures["cpu"]["ramps"] = clock.process_time() - started
+
+    # T/H bandwidth and the gain to the noise output at midscale
+    session.command(f"ac {AC_POINTS}")
+    session.command("let model_th = mag(v(xdut.thp) - v(xdut.thn))")
+    session.command(f"let model_noise_gain = mag(v(xdut.{NOISE_OUTPUT[0]}) - v(xdut.{NOISE_OUTPUT[1]}))")
+    session.command("let model_frequency = real(frequency)")
+    th_gain = read("model_th")
+    parameters["corner"] = corner_frequency(read("model_frequency"), th_gain)
+    output_gain = float(read("model_noise_gain")[0])
+
+    # noise estimate at a stage 0 folder output, so it holds the T/H and stage 0 alike
+    # A save list leaves the noise analysis nothing to write, so it is dropped here and given again.
+    session.command("delete all")
+    session.command(f"noise v(xdut.{NOISE_OUTPUT[0]},xdut.{NOISE_OUTPUT[1]}) vramp {NOISE_POINTS}")
+    stage0_noise = float(read("onoise_total")[0])
+    if not (np.isfinite(stage0_noise) and stage0_noise > 0):
+        raise BlockError("the noise analysis gave no positive total")
+    figures["noise_uv"] = 1e6 * stage0_noise / output_gain
+    # referred to the T/H output, where the model adds it
+    parameters["noise"] = stage0_noise / output_gain * th_gain[0]
+    figures["cpu"]["ac_noise"] = clock.process_time() - started - figures["cpu"]["ramps"]
+
+    # clocked run
+    samples, marks = clocked_sequence()
+    times, values = clocked_pwl(samples)
+    points = " ".join(f"{t:.5e} {value:.6f}" for t, value in zip(times, values))
+    session.command(f"alter @vstair[pwl] = [ {points} ]")
+    for bit, level in trim_sources(MID_CODE, vdd).items():
+        session.command(f"alter @vtrim{bit}[pwl] = [ 0 {level} 1 {level} ]")
+    session.command("alter vtrack dc = 0")
+    session.command("alter vselect dc = 0")
+    session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p "
+                    f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
+    # the last reading is the held value of the last sample, just before stage 0 holds it
+    stop = FIRST_EDGE + (len(samples) - 1) * PERIOD + HELD_READ + 1e-9
+    session.command("save time " + " ".join(saved_vectors()))
+    session.command(f"tran 100p {stop:.4e}")
+    clocked = clocked_figures({name: read(name) for name in ["time"] + saved_vectors()}, samples, marks,
+                              times, values, parameters, vdd)
+    parameters.update(clocked["parameters"])
+    figures.update(clocked["figures"])
+    figures["cpu"]["clocked"] = clock.process_time() - started - sum(figures["cpu"].values())
+    return parameters, figures
+
+
+def trim_step(x, v, signals, crossings, codes, window=(TRIM_LOW + 0.01, TRIM_HIGH - 0.01)):
+    """Mean shift per code of the crossings well inside the short ramp, against the same crossings
+    at mid code, in volts of v.
+
+    Stage 3 is left out: its crossings of one comparator lie 1 LSB apart, and a shift of four
+    codes is about half of that, so its partner at mid code would be ambiguous.
+    """
+    shifts = []
+    for bit, signal in enumerate(signals):
+        if STAGE_OF_BIT[bit] == 3:
+            continue
+        places, _ = paired_crossings(x, v, signal, span=window)
+        for place in places:
+            nearest = crossings[bit][np.argmin(np.abs(crossings[bit] - place))]
+            if abs(nearest - place) < LSB:
+                shifts.append(place - nearest)
+    if not shifts:
+        raise BlockError("no crossing inside the short ramp gives the trim step")
+    return float(np.mean(shifts)) / codes
+
+
+def clocked_figures(data, samples, marks, times, values, parameters, vdd):
+    """Hold error, aperture delay, track start and residues from the clocked record."""
+    time = data["time"]
+    v = data["v(xdut.thp)"] - data["v(xdut.thn)"]
+    edges = FIRST_EDGE + PERIOD * np.arange(len(samples))
+
+    # hold error at static levels
+    tracked = np.interp(edges[marks["holds"]], time, v)
+    held = np.interp(edges[marks["holds"]] + HELD_READ, time, v)
+    terms = hold_terms(tracked, held)
+
+    # T/H track start: PB rises after each edge
+    starts = [crossing_time(time, data["v(xdut.pb)"], vdd / 2, edge + 0.5e-9) - edge for edge in edges[1:4]]
+    track_start = float(np.mean(starts))
+
+    # aperture delay from the rising and falling ramp through midscale
+    rising, falling = marks["ramps"]
+    difference = np.interp(edges[rising] + HELD_READ, time, v) - np.interp(edges[falling] + HELD_READ, time, v)
+    gain = parameters["transfer"][1]
+    aperture = aperture_delay(difference, times, values, [edges[rising], edges[falling]], parameters["corner"], gain)
+
+    # residue of the previous sample in every stage, less what the model's own T/H pole keeps
+    memory = np.exp(-2 * np.pi * parameters["corner"] * (PERIOD + aperture - track_start))
+    mark = marks["residue"]
+    step = FAR_LEVEL - PROBE_LEVEL
+    th_moved = np.interp(edges[mark["disturbed"]] + HELD_READ, time, v) - np.interp(edges[mark["reference"]] + HELD_READ, time, v)
+    th_residue = th_moved / (gain * LSB) / step
+    residues, measured = [], []
+    for stage in range(4):
+        folders = [data[f"v(xdut.s{stage}f{j}p)"] - data[f"v(xdut.s{stage}f{j}n)"] for j in range(3)]
+        found = stage_residue(time, folders, stage, mark, PROBE_DELTA)
+        measured.append(found)
+        residues.append(found / step - memory)
+    return {"parameters": {"hold": terms, "aperture": aperture, "track_start": track_start, "residues": residues},
+            "figures": {"th_residue": th_residue, "stage_residue_lsb": measured}}
