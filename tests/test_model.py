@@ -207,14 +207,35 @@ def test_pole_response_lags_a_ramp_by_its_time_constant():
     assert step == pytest.approx(1 - np.exp(-1), abs=1e-3)
 
 
-@pytest.mark.parametrize("delay", [-120e-12, 180e-12])
-def test_aperture_delay_found_from_two_ramp_samples(delay):
-    samples = [(0.0, 0.0)] * 3 + [(0.0, model_blocks.APERTURE_SLOPE), (0.0, -model_blocks.APERTURE_SLOPE)]
+@pytest.mark.parametrize("delay", [-120e-12, 180e-12, 410e-12])
+def test_aperture_delay_fitted_to_held_sine_samples(delay):
+    samples = [(0.0, 0.0), (20.0, 0.0), (-20.0, 0.0)] + [(None, None)] * model_blocks.APERTURE_SAMPLES
     times, values = model_blocks.clocked_pwl(samples)
-    edges = [model_blocks.FIRST_EDGE + 3 * model_blocks.PERIOD, model_blocks.FIRST_EDGE + 4 * model_blocks.PERIOD]
-    held = model_blocks.pole_response(times, values, np.array(edges) + delay, 500e6)
-    found = model_blocks.aperture_delay(0.93 * (held[0] - held[1]), times, values, edges, 500e6, 0.93)
-    assert found == pytest.approx(delay, abs=1e-12)
+    edges = model_blocks.FIRST_EDGE + model_blocks.PERIOD * np.arange(3, len(samples))
+    transfer, hold = np.array([1e-3, 0.95, 0.01, -0.02]), np.array([0.0, 0.01, 0.0, -0.01])
+    tracked = np.polynomial.polynomial.polyval(model_blocks.pole_response(times, values, edges + delay, 700e6), transfer)
+    held = tracked + np.polynomial.polynomial.polyval(tracked, hold)
+    found, gain = model_blocks.aperture_delay(0.97 * held, times, values, edges, 700e6, transfer, hold)
+    assert found == pytest.approx(delay, abs=1.5e-12)
+    assert gain == pytest.approx(0.97, abs=1e-6)
+
+
+def test_aperture_delay_refuses_samples_that_no_delay_explains():
+    samples = [(0.0, 0.0)] * 3 + [(None, None)] * model_blocks.APERTURE_SAMPLES
+    times, values = model_blocks.clocked_pwl(samples)
+    edges = model_blocks.FIRST_EDGE + model_blocks.PERIOD * np.arange(3, len(samples))
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.aperture_delay(np.full(edges.size, 2.0), times, values, edges, 700e6,
+                                    np.array([0.0, 1.0, 0.0, 0.0]), np.zeros(4))
+
+
+def test_clocked_input_holds_its_levels_then_runs_the_sine():
+    samples = [(0.0, 0.0), (20.0, 0.0)] + [(None, None)] * 2
+    times, values = model_blocks.clocked_pwl(samples)
+    edges = model_blocks.FIRST_EDGE + model_blocks.PERIOD * np.arange(4)
+    assert np.interp(edges[1], times, values) == pytest.approx(20 * model_blocks.LSB)
+    late = edges[2:] + np.array([0.0, 0.33e-9])
+    assert np.interp(late, times, values) == pytest.approx(model_blocks.sine_input(late), abs=2e-5)
 
 
 def test_hold_terms_need_five_levels_and_recover_a_cubic():
@@ -223,3 +244,14 @@ def test_hold_terms_need_five_levels_and_recover_a_cubic():
     assert model_blocks.hold_terms(tracked, held) == pytest.approx([1e-3, -0.004, 0.01, 0.02], abs=1e-9)
     with pytest.raises(model_blocks.BlockError):
         model_blocks.hold_terms(tracked[:4], held[:4])
+
+
+def test_decided_levels_read_the_comparator_nearest_its_zero():
+    crossings = [np.array([-0.1, 0.2]), np.array([0.0, 0.3]), np.array([0.1, 0.4])]
+    slopes = [np.array([20.0, -20.0]), np.array([20.0, -20.0]), np.array([-20.0, 20.0])]
+    # a level of 0.105 V: comparator 2 is 5 mV past its falling crossing at 0.1 V
+    measured = np.array([[1.5, 2.1, -0.1], [-0.08, 0.9, 0.7]])
+    found = model_blocks.decided_levels(crossings, slopes, measured, [0.11, 0.21])
+    assert found == pytest.approx([0.105, 0.204])
+    with pytest.raises(model_blocks.BlockError):
+        model_blocks.decided_levels(crossings, slopes, np.array([[1.5, 2.1, -0.1]]), [0.16])

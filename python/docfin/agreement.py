@@ -81,8 +81,9 @@ def main():
     finally:
         session.close()
 
+    # ngspice's devices are silent in transient, so the model runs without its noise estimate here
     try:
-        model = Model(os.path.join(folder, "model"), parameters, seed)
+        model = Model(os.path.join(folder, "model"), dict(parameters, noise=0.0), seed)
         modelled = model.run(Sine(AMPLITUDE, FREQUENCY), SAMPLES, code=MID_CODE, name="sine64",
                              first=FIRST, period=PERIOD)
     except (ModelError, ValueError) as error:

@@ -51,6 +51,30 @@ def write_words(path, words):
         stream.write("".join(f"{word:04x}\n" for word in words))
 
 
+def model_stream(folder, seed=5):
+    """Comparator words and codes of the real-number model on a sine and a ramp.
+
+    The model runs with ideal parameters whose crossings are moved by a seeded offset of 0.15 LSB
+    sigma and with 0.2 LSB of noise, so that its words hold bubbles and disagreeing stages as well
+    as the ideal chain's 243 words a code.
+    """
+    import numpy as np
+    from .model import LSB, Model, Sine, ideal_parameters, ramp_stimulus
+
+    parameters = ideal_parameters()
+    draw = np.random.default_rng(seed)
+    parameters["crossings"] = [np.sort(places + draw.normal(0, 0.15 * LSB, places.size))
+                              for places in parameters["crossings"]]
+    parameters["noise"] = 0.2 * LSB
+    model = Model(os.path.join(folder, "model"), parameters, seed)
+    records = [model.run(Sine(0.55, 1861 / 4096 / 10e-9, phase=0.3), 4096, name="sine"),
+               model.run(ramp_stimulus(-0.55, 0.55, 8192), 8192, name="ramp")]
+    words = [int(word) for record in records for word in record["words"]]
+    codes = [int(code) for record in records for code in record["codes"]]
+    flags = [int(flag) for record in records for flag in record["flags"]]
+    return words, codes, flags
+
+
 # CHECK
 
 def compare(log_path, words, codes, flags):
@@ -102,16 +126,25 @@ def compile_bench(folder, bench, name):
 # BENCHES
 
 def sweep(folder, model_words=None):
+    codes, flags = decode_table()
     words = sweep_words()
+
+    # the model's own decoder against the reference, sample by sample
+    failures = 0
     if model_words:
-        words += read_words(model_words)
+        streamed = read_words(model_words)
+    else:
+        streamed, model_codes, model_flags = model_stream(folder)
+        wrong = sum((code, flag) != (codes[word], flags[word])
+                    for word, code, flag in zip(streamed, model_codes, model_flags))
+        print(f"model_decoder_failures = {wrong}")
+        failures += wrong
+    words += streamed
     stimulus = os.path.join(folder, "words.hex")
     write_words(stimulus, words)
-    codes, flags = decode_table()
     program = compile_bench(folder, SWEEP_BENCH, "sweep")
 
     # Every word is checked at each latch delay, and a failure at either counts.
-    failures = 0
     for latch in LATCH_PS:
         log = os.path.join(folder, f"decoded_{latch}ps.txt")
         run(["vvp", "-n", program, f"+words={stimulus}", f"+log={log}", f"+latch_ps={latch}"],
@@ -146,7 +179,7 @@ def main(argv=None):
             sweep(arguments.folder, arguments.model_words)
         else:
             reset(arguments.folder)
-    except (BenchError, OSError) as error:
+    except (BenchError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

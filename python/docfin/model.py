@@ -299,6 +299,7 @@ def print_figures(parameters, figures, trim, sine, density):
     print(f"hold_gain_error = {hold[1]:.5f}")
     print(f"hold_second_order = {hold[2]:.5f}")
     print(f"hold_third_order = {hold[3]:.5f}")
+    print(f"hold_gain = {figures['hold_gain']:.5f}")
     print(f"th_residue = {figures['th_residue']:.5f}")
     for stage in range(4):
         print(f"stage{stage}_residue = {parameters['residues'][stage]:.5f}")

@@ -38,9 +38,13 @@ PROBE_LEVEL = 36 + 1 / 6
 FAR_LEVEL = -40
 PROBE_DELTA = 0.1
 HOLD_LEVELS = (-20, 0, 20)     # with the far level and the probe level, five
-APERTURE_SLOPE = 1e8      # V/s of x through the aperture samples, near a full-scale 45 MHz sine
-APERTURE_SPAN = 2e-9      # the ramp runs this long either side of its edge
+# The aperture is fitted to held samples of a full-scale sine, because the held value also moves
+# with the input after the edge, which a ramp that stops short of the read does not show.
+APERTURE_SINE = (0.5, 20.3125e6)   # volts of x, Hz
+APERTURE_SAMPLES = 8
+APERTURE_POINT = 0.1e-9            # PWL spacing of the sine
 HELD_READ = HOLD["s0"] * PERIOD / 2 - 0.2e-9   # the held value is read just before stage 0 holds it
+DECISION_READ = HOLD["s2"] * PERIOD / 2 - 0.2e-9   # and stage 2's inputs just before they are held
 
 STAGE_OF_BIT = {LO: 0, M0: 0, HI: 0, **{bit: stage for stage, bits in enumerate(STAGE_BITS) for bit in bits}}
 
@@ -75,9 +79,14 @@ def deck(header, netlist, vdd):
              # dc 0 sets the operating point of the AC and noise runs at midscale; ac 1 is one volt of x
              f"vramp ramp 0 dc 0 ac 1 pwl({ramp})",
              "vstair stair 0 pwl(0 0 1 0)",
+             # The closing sine of the clocked run comes from its own source: ngspice drops an alter
+             # line of more than about fifty PWL points without a word.
+             f"vsine sine 0 sin(0 {APERTURE_SINE[0]} {APERTURE_SINE[1]})",
+             "vsinesel sinesel 0 pwl(0 0 1 0)",
              "vselect select 0 dc 1",
-             "bsrcp srcp 0 v=0.3+0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
-             "bsrcn srcn 0 v=0.3-0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
+             "bx x 0 v=v(select)>0.5 ? v(ramp) : (v(sinesel)>0.5 ? v(sine) : v(stair))",
+             "bsrcp srcp 0 v=0.3+0.5*v(x)",
+             "bsrcn srcn 0 v=0.3-0.5*v(x)",
              "rsrcp srcp inp 25", "rsrcn srcn inn 25",
              "vrefp vrefps 0 0.55", "vrefn vrefns 0 0.05", "rrefp vrefps vrefp 100", "rrefn vrefns vrefn 100",
              # The clock waits a second, so the ramps carry no clock breakpoints; it is moved in for the clocked run.
@@ -191,10 +200,11 @@ def corner_frequency(frequency, magnitude):
 # CLOCKED RUN
 
 def clocked_sequence():
-    """Per sample: level of x in LSB, slope of x in V/s through its edge; and the marks of the probes.
+    """Per sample: level of x in LSB and slope of x in V/s through its edge, or (None, None) for
+    the closing sine samples; and the marks of the probes.
 
     Marks give sample indices: the residue probe in residue.py's form, the static hold levels
-    and the aperture ramps (rising, falling).
+    and the sine samples of the aperture fit.
     """
     samples = [(FAR_LEVEL, 0.0)] * WARMUP
     start = len(samples)
@@ -205,26 +215,43 @@ def clocked_sequence():
     for level in HOLD_LEVELS:
         holds.append(len(samples))
         samples.append((level, 0.0))
-    ramps = (len(samples), len(samples) + 1)
-    samples += [(0.0, APERTURE_SLOPE), (0.0, -APERTURE_SLOPE)]
-    return samples, {"residue": residue_mark, "holds": holds, "ramps": ramps}
+    sine = list(range(len(samples), len(samples) + APERTURE_SAMPLES))
+    samples += [(None, None)] * APERTURE_SAMPLES
+    return samples, {"residue": residue_mark, "holds": holds, "sine": sine}
+
+
+def sine_input(t):
+    amplitude, frequency = APERTURE_SINE
+    return amplitude * np.sin(2 * np.pi * frequency * t)
+
+
+def level_pwl(samples, first=FIRST_EDGE, period=PERIOD):
+    """(times, x) corners of the held levels: each settles 2 ns after the edge before its own."""
+    levels = [level for level, _ in samples if level is not None]
+    times, values = [0.0], [levels[0] * LSB]
+    for index, level in enumerate(levels[1:], start=1):
+        edge = first + index * period
+        times += [edge - period + 2e-9, edge - period + 2.2e-9]
+        values += [values[-1], level * LSB]
+    return np.array(times), np.array(values)
+
+
+def sine_start(samples, first=FIRST_EDGE, period=PERIOD):
+    """The closing sine starts once the last level has been read."""
+    levels = sum(level is not None for level, _ in samples)
+    return first + (levels - 1) * period + HELD_READ + 0.2e-9
 
 
 def clocked_pwl(samples, first=FIRST_EDGE, period=PERIOD):
-    """(times, x) corners of the clocked input: each level settles 2 ns after the edge before its
-    own, and a sample with a slope ramps through its edge for APERTURE_SPAN either side."""
-    times, values = [0.0], [samples[0][0] * LSB - samples[0][1] * APERTURE_SPAN]
-    for index, (level, slope) in enumerate(samples):
-        edge = first + index * period
-        begin = level * LSB - slope * APERTURE_SPAN
-        if index > 0:
-            times += [edge - period + 2e-9, edge - period + 2.2e-9]
-            values += [values[-1], begin]
-        if slope:
-            times += [edge - APERTURE_SPAN, edge + APERTURE_SPAN]
-            values += [begin, level * LSB + slope * APERTURE_SPAN]
-    keep = [0] + [i for i in range(1, len(times)) if times[i] > times[i - 1]]
-    return np.array(times)[keep], np.array(values)[keep]
+    """(times, x) corners of the whole clocked input, the sine drawn every APERTURE_POINT, for the fits."""
+    times, values = level_pwl(samples, first, period)
+    if any(level is None for level, _ in samples):
+        start = sine_start(samples, first, period)
+        stop = first + (len(samples) - 1) * period + DECISION_READ + 0.5e-9
+        section = np.arange(start, stop + APERTURE_POINT, APERTURE_POINT)
+        times = np.concatenate([times, [start - 0.1e-9], section])
+        values = np.concatenate([values, [values[-1]], sine_input(section)])
+    return times, values
 
 
 def pole_response(times, values, instants, corner):
@@ -243,24 +270,30 @@ def pole_response(times, values, instants, corner):
     return np.interp(instants, grid, y)
 
 
-def aperture_delay(difference, times, values, edges, corner, gain, search=(-1e-9, 1e-9)):
-    """Delay after the edge at which one pole, fed the same input, holds the measured difference
-    between the held values of the rising and the falling ramp sample (volts of v)."""
-    def predicted(delay):
-        held = pole_response(times, values, np.asarray(edges) + delay, corner)
-        return gain * (held[0] - held[1])
+def aperture_delay(seen, times, values, edges, corner, transfer, hold, search=(-1e-9, 1.5e-9)):
+    """Delay after the edge, and gain, at which the model's T/H (one pole, static transfer, hold
+    error), fed the same input, best fits the levels seen at the decisions (least squares).
 
-    low, high = search
-    if (predicted(low) - difference) * (predicted(high) - difference) > 0:
+    Returns (delay, gain): the gain scales the held value, because the decisions of the clocked
+    chain need not keep the gain of the track-mode crossings.
+    """
+    seen = np.asarray(seen, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+
+    def fit(delay):
+        tracked = np.polynomial.polynomial.polyval(pole_response(times, values, edges + delay, corner), transfer)
+        held = tracked + np.polynomial.polynomial.polyval(tracked, hold)
+        gain = float(np.dot(seen, held) / np.dot(held, held))
+        return float(np.sum((seen - gain * held) ** 2)), gain
+
+    grid = np.arange(search[0], search[1] + 5e-12, 10e-12)
+    coarse = grid[int(np.argmin([fit(delay)[0] for delay in grid]))]
+    if coarse in (grid[0], grid[-1]):
         raise BlockError(f"no aperture delay within {search[0] * 1e12:.0f} to {search[1] * 1e12:.0f} ps "
-                         "explains the held ramp samples")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if (predicted(low) - difference) * (predicted(middle) - difference) <= 0:
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+                         "fits the decided sine samples")
+    fine = np.arange(coarse - 10e-12, coarse + 10.5e-12, 1e-12)
+    delay = float(fine[int(np.argmin([fit(delay)[0] for delay in fine]))])
+    return delay, fit(delay)[1]
 
 
 def crossing_time(time, signal, level, after, rising=True):
@@ -360,16 +393,19 @@ def run(session, path, vdd):
     # clocked run
     samples, marks = clocked_sequence()
     times, values = clocked_pwl(samples)
-    points = " ".join(f"{t:.5e} {value:.6f}" for t, value in zip(times, values))
+    levels = level_pwl(samples)
+    points = " ".join(f"{t:.5e} {value:.6f}" for t, value in zip(*levels))
     session.command(f"alter @vstair[pwl] = [ {points} ]")
+    start = sine_start(samples)
+    session.command(f"alter @vsinesel[pwl] = [ 0 0 {start - 0.1e-9:.5e} 0 {start:.5e} 1 ]")
     for bit, level in trim_sources(MID_CODE, vdd).items():
         session.command(f"alter @vtrim{bit}[pwl] = [ 0 {level} 1 {level} ]")
     session.command("alter vtrack dc = 0")
     session.command("alter vselect dc = 0")
     session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p "
                     f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
-    # the last reading is the held value of the last sample, just before stage 0 holds it
-    stop = FIRST_EDGE + (len(samples) - 1) * PERIOD + HELD_READ + 1e-9
+    # the last reading is the stage 2 decision of the last sample
+    stop = FIRST_EDGE + (len(samples) - 1) * PERIOD + DECISION_READ + 0.5e-9
     session.command("save time " + " ".join(saved_vectors()))
     session.command(f"tran 100p {stop:.4e}")
     clocked = clocked_figures({name: read(name) for name in ["time"] + saved_vectors()}, samples, marks,
@@ -401,6 +437,26 @@ def trim_step(x, v, signals, crossings, codes, window=(TRIM_LOW + 0.01, TRIM_HIG
     return float(np.mean(shifts)) / codes
 
 
+def decided_levels(crossings, slopes, measured, guesses, reach=1.5 * LSB):
+    """The T/H output level that a stage's comparator inputs stand for at its decision.
+
+    measured holds one row a sample, one column a comparator of the stage. Each sample is read on
+    the comparator nearest its zero: its track-mode crossing nearest the guess, plus the measured
+    input over the slope there.
+    """
+    levels = []
+    for row, guess in zip(np.asarray(measured, dtype=float), guesses):
+        comparator = int(np.argmin(np.abs(row)))
+        places = np.asarray(crossings[comparator], dtype=float)
+        nearest = int(np.argmin(np.abs(places - guess)))
+        level = places[nearest] + row[comparator] / slopes[comparator][nearest]
+        if abs(level - guess) > reach:
+            raise BlockError(f"the decision at {guess * 1e3:.1f} mV reads {level * 1e3:.1f} mV, "
+                             f"more than {reach * 1e3:.1f} mV away")
+        levels.append(level)
+    return np.array(levels)
+
+
 def clocked_figures(data, samples, marks, times, values, parameters, vdd):
     """Hold error, aperture delay, track start and residues from the clocked record."""
     time = data["time"]
@@ -416,11 +472,20 @@ def clocked_figures(data, samples, marks, times, values, parameters, vdd):
     starts = [crossing_time(time, data["v(xdut.pb)"], vdd / 2, edge + 0.5e-9) - edge for edge in edges[1:4]]
     track_start = float(np.mean(starts))
 
-    # aperture delay from the rising and falling ramp through midscale
-    rising, falling = marks["ramps"]
-    difference = np.interp(edges[rising] + HELD_READ, time, v) - np.interp(edges[falling] + HELD_READ, time, v)
+    # Aperture delay and hold gain fitted to the sine samples as stage 2 decides them. The held T/H
+    # output alone reads the aperture about 0.3 ns late at tt against the codes, because the stage 0
+    # folders are still settling from their equalizer when they are held.
+    sine = marks["sine"]
+    guesses = np.interp(edges[sine] + HELD_READ, time, v)
+    bits = STAGE_BITS[2]
+    decided = np.array([np.interp(edges[sine] + DECISION_READ, time, data[f"v(xdut.{COMPARATOR_INPUTS[bit][0]})"]
+                                  - data[f"v(xdut.{COMPARATOR_INPUTS[bit][1]})"]) for bit in bits]).T
+    seen = decided_levels([parameters["crossings"][bit] for bit in bits], [parameters["slopes"][bit] for bit in bits],
+                          decided, guesses)
+    aperture, hold_gain = aperture_delay(seen, times, values, edges[sine], parameters["corner"],
+                                         parameters["transfer"], terms)
+    terms = hold_gain * terms + (hold_gain - 1) * np.array([0.0, 1.0, 0.0, 0.0])
     gain = parameters["transfer"][1]
-    aperture = aperture_delay(difference, times, values, [edges[rising], edges[falling]], parameters["corner"], gain)
 
     # residue of the previous sample in every stage, less what the model's own T/H pole keeps
     memory = np.exp(-2 * np.pi * parameters["corner"] * (PERIOD + aperture - track_start))
@@ -435,4 +500,4 @@ def clocked_figures(data, samples, marks, times, values, parameters, vdd):
         measured.append(found)
         residues.append(found / step - memory)
     return {"parameters": {"hold": terms, "aperture": aperture, "track_start": track_start, "residues": residues},
-            "figures": {"th_residue": th_residue, "stage_residue_lsb": measured}}
+            "figures": {"th_residue": th_residue, "stage_residue_lsb": measured, "hold_gain": hold_gain}}
