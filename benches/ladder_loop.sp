@@ -104,5 +104,6 @@ if $margin_bottom < $margin_top
   let worst = $margin_bottom
 end
 echo "phase_margin_deg = $&worst"
+rusage time
 .endc
 .end

@@ -100,5 +100,6 @@ echo "pair_mult_mv = $&pair_mult_mv"
 echo "pair_instances_mv = $&pair_instances_mv"
 echo "pair_m_only_mv = $&pair_m_only_mv"
 echo "follower_vsg_v = $&follower_vsg_v"
+rusage time
 .endc
 .end

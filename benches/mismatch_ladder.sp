@@ -53,5 +53,6 @@ echo "ladder_divider_mv = $&ladder_divider_mv"
 echo "ladder_ends_mv = $&ladder_ends_mv"
 echo "fullscale_high_mv = $&fullscale_high_mv"
 echo "fullscale_low_mv = $&fullscale_low_mv"
+rusage time
 .endc
 .end

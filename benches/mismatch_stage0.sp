@@ -213,5 +213,6 @@ run
 set wr_vecnames
 set wr_singlescale
 wrdata sweep.txt v(x) v(thp) v(thn) v(p4) v(n4) v(a4p) v(a4n) v(f1p) v(f1n)
+rusage time
 .endc
 .end

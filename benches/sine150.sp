@@ -78,5 +78,6 @@ linearize v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4)
 set wr_vecnames
 set wr_singlescale
 wrdata capture.txt v(srcp) v(srcn) v(vrefp) v(vrefn) v(vdd) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(ovr)
+rusage time
 .endc
 .end

@@ -63,5 +63,6 @@ run
 set wr_vecnames
 set wr_singlescale
 wrdata sweep.txt v(x) v(f0p) v(f0n) v(f1p) v(f1n) v(f2p) v(f2n) v(thp) v(thn)
+rusage time
 .endc
 .end

@@ -63,5 +63,6 @@ run
 set wr_vecnames
 set wr_singlescale
 wrdata sweep.txt v(x) v(xdut.s0f0p) v(xdut.s0f0n) v(xdut.s0f1p) v(xdut.s0f1n) v(xdut.s0f2p) v(xdut.s0f2n) v(xdut.s1f0p) v(xdut.s1f0n) v(xdut.s1f1p) v(xdut.s1f1n) v(xdut.s1f2p) v(xdut.s1f2n) v(xdut.s2f0p) v(xdut.s2f0n) v(xdut.s2f1p) v(xdut.s2f1n) v(xdut.s2f2p) v(xdut.s2f2n) v(xdut.s3f0p) v(xdut.s3f0n) v(xdut.s3f1p) v(xdut.s3f1n) v(xdut.s3f2p) v(xdut.s3f2n) v(xdut.xstage1.xfold0.tail_a) @m.xdut.xstage1.xfold0.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold0.tail_b) @m.xdut.xstage1.xfold0.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold0.tail_c) @m.xdut.xstage1.xfold0.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold1.tail_a) @m.xdut.xstage1.xfold1.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold1.tail_b) @m.xdut.xstage1.xfold1.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold1.tail_c) @m.xdut.xstage1.xfold1.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold2.tail_a) @m.xdut.xstage1.xfold2.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold2.tail_b) @m.xdut.xstage1.xfold2.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage1.xfold2.tail_c) @m.xdut.xstage1.xfold2.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold0.tail_a) @m.xdut.xstage2.xfold0.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold0.tail_b) @m.xdut.xstage2.xfold0.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold0.tail_c) @m.xdut.xstage2.xfold0.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold1.tail_a) @m.xdut.xstage2.xfold1.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold1.tail_b) @m.xdut.xstage2.xfold1.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold1.tail_c) @m.xdut.xstage2.xfold1.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold2.tail_a) @m.xdut.xstage2.xfold2.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold2.tail_b) @m.xdut.xstage2.xfold2.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage2.xfold2.tail_c) @m.xdut.xstage2.xfold2.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold0.tail_a) @m.xdut.xstage3.xfold0.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold0.tail_b) @m.xdut.xstage3.xfold0.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold0.tail_c) @m.xdut.xstage3.xfold0.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold1.tail_a) @m.xdut.xstage3.xfold1.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold1.tail_b) @m.xdut.xstage3.xfold1.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold1.tail_c) @m.xdut.xstage3.xfold1.xct.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold2.tail_a) @m.xdut.xstage3.xfold2.xat.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold2.tail_b) @m.xdut.xstage3.xfold2.xbt.msky130_fd_pr__nfet_01v8[vdsat] v(xdut.xstage3.xfold2.tail_c) @m.xdut.xstage3.xfold2.xct.msky130_fd_pr__nfet_01v8[vdsat]
+rusage time
 .endc
 .end

@@ -52,5 +52,6 @@ echo "bias_error_pct = $&bias_error_pct"
 echo "bias_current_ua = $&bias_current_ua"
 echo "bias_ramp_current_ua = $&bias_ramp_current_ua"
 echo "bias_supply_ua = $&bias_supply_ua"
+rusage time
 .endc
 .end

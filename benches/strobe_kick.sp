@@ -60,5 +60,6 @@ linearize v(xdut.a1p) v(xdut.a1n) v(xdut.a4p) v(xdut.a4n) v(xdut.a7p) v(xdut.a7n
 set wr_vecnames
 set wr_singlescale
 wrdata capture.txt v(xdut.a1p) v(xdut.a1n) v(xdut.a4p) v(xdut.a4n) v(xdut.a7p) v(xdut.a7n) v(xdut.s0f0p) v(xdut.s0f0n) v(xdut.s0f1p) v(xdut.s0f1n) v(xdut.s0f2p) v(xdut.s0f2n) v(xdut.s1f0p) v(xdut.s1f0n) v(xdut.s1f1p) v(xdut.s1f1n) v(xdut.s1f2p) v(xdut.s1f2n) v(xdut.s2f0p) v(xdut.s2f0n) v(xdut.s2f1p) v(xdut.s2f1n) v(xdut.s2f2p) v(xdut.s2f2n) v(xdut.s3f0p) v(xdut.s3f0n) v(xdut.s3f1p) v(xdut.s3f1n) v(xdut.s3f2p) v(xdut.s3f2n)
+rusage time
 .endc
 .end

@@ -336,3 +336,23 @@ Folder common mode pulled down by the follower gates at slow
 ------------------------------------------------------------
 
 With the metal5 buses, sine64 on the extracted stage 0 erred by 2 LSB at tt but by 17 LSB (8.9 LSB rms) at slow, where the stage 0 bits were right and the stage 1 bits wrong in 43 to 52 of 64 samples. In track mode the same netlist gave the schematic's gains and 105 mV of stage 1 tail headroom at slow (stage_gains on a scratch configuration with the extracted stage 0), so the fault is clocked. A copy of the slow sine64 deck that saved the clock, folder, held and stage 1 nodes (about 100 ns of the record, extracted and schematic side by side) showed it. Each switched follower clamps its gate to VSS while it holds, and when PA rises the 18 gates recharge from the ring at once. The folder common mode then dips from 1.42 to 1.19 V and recovers only to 1.30 V by the end of the track phase, against 1.40 V on the schematic, because it returns through the 15.9 kohm loads into about 450 fF a folder. The held outputs follow it to 0.51 V against 0.64 V, which takes the 105 mV of stage 1 tail headroom, and the stage 1 folders sit near VDD with almost no signal. Ending the equalizer pulse 1.1 ns earlier, or giving the T/H followers 96 units in place of 64, left the slow corner at 17 to 18 LSB (scratch copies of the same deck). By estimate, each follower gate holds about 40 fF and swings about 1.3 V, so the 18 gates draw about 0.9 pC at every PA edge, on average about 16 uA from each folder output at 100 MS/s, as much as the 15 uA that the bleed sources leave in each load. The clocked folder common mode therefore sits lower than in the track-mode benches, which is also where fold_tail_headroom is measured, and on the schematic at slow it already ends the track phase 100 mV under its resting level (1.39 against 1.49 V in the same deck). The next step is to take the follower gate charge off the folder outputs, for example by precharging each follower gate from a buffered level near the folder common mode for a few hundred picoseconds as PA rises, besides cutting the folder capacitance. A common-mode loop on the bleed sources cannot act in time, because their gates hold about 10 pF. A scratch copy of the slow deck tried the precharge with an ideal 1.40 V source and 2/0.15 um pfets on the 18 stage 0 follower gates, pulsed for about three inverter delays as PA rises: sine64 at slow on the extracted stage 0 went from 17 to 6 LSB (1.86 LSB rms), with the stage 1 bits right again and the stage 2 and 3 bits now the ones wrong. The same ideal precharge on the followers of stages 1 and 2 as well made it 18 LSB (7.6 LSB rms), so one level for every stage is not the answer; the stage 1 and 2 rings sit higher than stage 0's, and their precharge was not studied further. The precharge level then needs a buffer of its own. A first product version (a 2/0.15 um pfet in every switched follower of stages 0 to 2, pulses PRA and PRB from clockgen as PA and PB rise, and VPRE one Vgs of a diode-connected 20/0.15 um lvt nfet under VDD with a 90 kohm load and 3.2 pF of MIM) was drawn by the layout script without changes and tried once: VPRE sat at 1.21 V at tt and 1.09 V at slow, well under the folder outputs, and sine64 on the extracted stage 0 gave 5 LSB at tt and 20 LSB at slow (signoff sim on a scratch configuration, a branch that was not merged), worse than without it, at 11.9 mW. It was taken out. A level near the folder common mode (about 1.4 V) cannot come from an nfet follower under a 1.71 V supply, so the next version needs a pfet-loaded or replica-referenced buffer.
+
+Model aperture read from the held T/H output
+--------------------------------------------
+
+The first model took its aperture delay from the held T/H output (THP - THN just before stage 0 holds it) after a 0.1 V/ns ramp through the sampling edge. At tt that gave 613 ps (410 ps behind the input once the 203 ps lag of the T/H pole is taken off), while the codes of the transistor sine64 fit best at 179 ps. The agreement bench then read 0.84 LSB rms between model and transistors at tt, with 36 of 64 samples apart (signoff sim of agreement at tt on commit 7a57db2). Forcing the model's aperture to 380 ps on the same parameters gave 0.48 LSB, so the aperture was the largest term. Fitting the held T/H output of a clocked 20.3 MHz sine instead gave 679 ps and 1.12 LSB, and the held value alone was not what the chain decides. The stage 0 folders are still settling from their equalizer when they are held, so the later stages see a value between the track-phase input and the held one. The model now fits its aperture delay and a hold gain to the level that stage 2's comparator inputs stand for at their decisions, on eight samples of a full-scale 20.3 MHz sine at the end of the clocked run. On the same run at tt this gave 387 ps with a hold gain of 0.991, and 0.43 LSB rms against the transistor codes (scratch runs of the block simulations on the header and netlist of that agreement run). The decisions of stage 1 gave 411 ps and 0.42 LSB. Those of stage 3 gave 608 ps and 0.84 LSB, the same as the held T/H output.
+
+Long PWL sources dropped by alter
+---------------------------------
+
+The first sine in the model's clocked run was written into the stair source by alter, as 927 PWL points. ngspice dropped the line without a message, the source kept its last level, and the aperture fit found no delay that explained the held samples. A short test deck showed that an alter of 40 PWL points is taken and one of 60 points is not. The sine now has a source of its own, switched in by a two-point PWL select.
+
+Decoder carry chain at the slow corner
+--------------------------------------
+
+The first SystemVerilog decoder computed each stage's interval from the one before, in signed arithmetic, which is a carry chain through all four stages. Through the stock flow it missed setup by 6 ns at the slow standard-cell corner (ss, 1.60 V, -40 C) with the 5 % derate. The parity of each chosen interval equals the parity of that stage's residue term, so each stage's choice needs only its own residue and the parity from the stage before, and the code unrolls to one sum. That version closes with 0.48 ns of setup slack at slow. The platform's full-adder cells are kept out of synthesis (ADDER_MAP_FILE is empty), because with them an earlier version missed by 3.8 ns at slow.
+
+Decoder in the transistor benches
+---------------------------------
+
+d_cosim with Icarus in sine64, sine150 and overrange costs time. The input bridges turn every latch edge into an event that the transient must step to, so overrange at tt took 4.07 minutes against 2.70 without the decoder (6441 against 4240 time points), and sine64 about 1.5 to 1.8 times as long. Bridge delays of 100 ps, and dropping the output bridges, saved under 10 %. The decoder stays in these benches, because it acts during the conversion, and its cost is counted in the CI time.

@@ -8,8 +8,8 @@ module docfin_model;
 
   // PARAMETERS FROM THE BLOCK SIMULATIONS
   real corner;                       // T/H track bandwidth, Hz
-  real aperture;                     // sampling instant after the clock clock_edge, s
-  real track_start;                  // T/H returns to track this long after the clock_edge, s
+  real aperture;                     // sampling instant after the clock edge, s
+  real track_start;                  // T/H returns to track this long after the clock edge, s
   real transfer [4];                 // static T/H transfer, v = sum transfer[k] y^k
   real hold_error [4];               // hold-mode error, sum hold_error[k] v^k
   real noise_sigma;                  // input noise referred to the T/H output, V rms

@@ -61,6 +61,7 @@ def main():
         "set wr_vecnames",
         "set wr_singlescale",
         f"wrdata capture.txt {saved}",
+        "rusage time",
         ".endc",
         ".end",
     ]

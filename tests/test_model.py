@@ -253,5 +253,15 @@ def test_decided_levels_read_the_comparator_nearest_its_zero():
     measured = np.array([[1.5, 2.1, -0.1], [-0.08, 0.9, 0.7]])
     found = model_blocks.decided_levels(crossings, slopes, measured, [0.11, 0.21])
     assert found == pytest.approx([0.105, 0.204])
+    # read 55 mV from its guess, so left out
+    assert np.isnan(model_blocks.decided_levels(crossings, slopes, np.array([[1.5, 2.1, -0.1]]), [0.16])[0])
+
+
+def test_aperture_fit_needs_four_samples():
+    samples = [(0.0, 0.0)] * 3 + [(None, None)] * model_blocks.APERTURE_SAMPLES
+    times, values = model_blocks.clocked_pwl(samples)
+    edges = model_blocks.FIRST_EDGE + model_blocks.PERIOD * np.arange(3, len(samples))
+    seen = np.full(edges.size, np.nan)
+    seen[:3] = 0.1
     with pytest.raises(model_blocks.BlockError):
-        model_blocks.decided_levels(crossings, slopes, np.array([[1.5, 2.1, -0.1]]), [0.16])
+        model_blocks.aperture_delay(seen, times, values, edges, 700e6, np.array([0.0, 1.0, 0.0, 0.0]), np.zeros(4))

@@ -104,6 +104,15 @@ def test_a_missing_code_beside_the_transition_is_read():
     assert reading.transition == pytest.approx(TARGET)
 
 
+@pytest.mark.parametrize("low, high", [(39, 41), (40, 42)])
+def test_a_missing_code_40_or_41_at_the_step_is_read(low, high):
+    # 39 then 41 at the step, as at slow
+    levels = stair_levels(8)
+    reading = read_staircase(23, levels, np.where(levels > TARGET, high, low))
+    assert reading.found
+    assert reading.transition == pytest.approx(TARGET)
+
+
 def test_one_flickering_stair_is_read_at_its_middle():
     levels = stair_levels(12)
     codes = np.where(levels > TARGET, 41, 40)

@@ -10,9 +10,9 @@ import numpy as np
 from . import model_blocks
 from .chain import core_text
 from .measure import CaptureError, fit_aperture, worst_error
-from .model import MID_CODE, Model, ModelError, Sine, cpu_seconds
+from .model import MID_CODE, Model, ModelError, Sine
 from .record import convert
-from .session import Session, SpiceError
+from .session import Session, SpiceError, cpu_seconds
 
 SINE_DECK = "benches/sine64.sp"
 FIRST, PERIOD, SAMPLES = 41e-9, 10e-9, 64

@@ -9,7 +9,7 @@ import numpy as np
 from .chain import comparator_vectors, core_text, dc_codes, instance, transition
 from .measure import CaptureError
 from .record import COLUMNS, convert
-from .session import Session, SpiceError
+from .session import Session, SpiceError, cpu_seconds
 from .stimulus import FIRST_EDGE, PERIOD, held_pwl
 from .trim import FIRST_STAIRS, LSB, STAIR_STEP, TARGET, TrimError, TrimRangeError, set_trim
 
@@ -115,11 +115,20 @@ def main():
         # ramps in track mode predict, clocked staircases decide
         ramps = {}
 
+        # every ramp and staircase goes into the log, so that a refused search can be read back
         def predict(code):
             ramps[code] = ramp_transition(session, code, vdd)
+            print(f"ramp at trim code {code}: transition {ramps[code][0] * 1e3:.3f} mV, lag {ramps[code][1] * 1e3:.3f} mV",
+                  file=sys.stderr)
             return ramps[code][0]
 
-        result = set_trim(lambda code, levels: staircase(session, code, vdd, folder, levels), predict, MID_CODE)
+        def convert(code, levels):
+            codes = staircase(session, code, vdd, folder, levels)
+            print(f"staircase at trim code {code}: levels {levels[0] * 1e3:.3f} to {levels[-1] * 1e3:.3f} mV, "
+                  f"codes {' '.join(str(value) for value in codes)}", file=sys.stderr)
+            return codes
+
+        result = set_trim(convert, predict, MID_CODE)
     except TrimRangeError as error:
         print(f"error: {error}; staircases at codes {[code for code, _ in error.result.measurements]}", file=sys.stderr)
         return 1
@@ -144,6 +153,7 @@ def main():
     print("clocked_transition_found = 1")
     print(f"staircase_step_lsb = {STAIR_STEP / LSB:.3f}")
     print(f"error_after_lsb = {result.error_after_lsb:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

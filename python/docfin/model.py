@@ -1,7 +1,6 @@
 """The real-number model of the converter in Verilator, and its bench."""
 
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ import numpy as np
 from . import model_blocks
 from .decode import LEVELS, LO, M0, HI, PATTERN_SHIFT, STAGE_BITS
 from .measure import spectrum_figures
-from .session import Session, SpiceError
+from .session import Session, SpiceError, cpu_seconds
 from .stimulus import FIRST_EDGE, PERIOD
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
@@ -300,6 +299,8 @@ def print_figures(parameters, figures, trim, sine, density):
     print(f"hold_second_order = {hold[2]:.5f}")
     print(f"hold_third_order = {hold[3]:.5f}")
     print(f"hold_gain = {figures['hold_gain']:.5f}")
+    print(f"aperture_source_stage = {figures['aperture_source']}")
+    print(f"aperture_samples = {figures['aperture_samples']}")
     print(f"th_residue = {figures['th_residue']:.5f}")
     for stage in range(4):
         print(f"stage{stage}_residue = {parameters['residues'][stage]:.5f}")
@@ -312,13 +313,6 @@ def print_figures(parameters, figures, trim, sine, density):
     print(f"inl_absolute_max_lsb = {density['absolute']:.4f}")
     print(f"dnl_max_lsb = {density['dnl']:.4f}")
     print(f"missing_codes = {density['missing']}")
-
-
-def cpu_seconds():
-    """CPU time of this process, ngspice included, and of its finished children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -371,6 +365,7 @@ def main():
                   {"sndr": sndr, "sfdr": sfdr, "spur": spur, "flags": int(record["flags"].sum())},
                   {"inl": largest(inl), "absolute": largest(absolute), "dnl": largest(dnl),
                    "missing": int(np.count_nonzero(counts == 0))})
+    print(f"cpu_s = {finished:.1f}")
     return 0
 
 

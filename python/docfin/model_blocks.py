@@ -43,6 +43,7 @@ HOLD_LEVELS = (-20, 0, 20)     # with the far level and the probe level, five
 APERTURE_SINE = (0.5, 20.3125e6)   # volts of x, Hz
 APERTURE_SAMPLES = 8
 APERTURE_POINT = 0.1e-9            # PWL spacing of the sine
+MIN_APERTURE_SAMPLES = 4
 HELD_READ = HOLD["s0"] * PERIOD / 2 - 0.2e-9   # the held value is read just before stage 0 holds it
 DECISION_READ = HOLD["s2"] * PERIOD / 2 - 0.2e-9   # and stage 2's inputs just before they are held
 
@@ -279,6 +280,11 @@ def aperture_delay(seen, times, values, edges, corner, transfer, hold, search=(-
     """
     seen = np.asarray(seen, dtype=float)
     edges = np.asarray(edges, dtype=float)
+    kept = np.isfinite(seen)
+    if np.count_nonzero(kept) < MIN_APERTURE_SAMPLES:
+        raise BlockError(f"{np.count_nonzero(kept)} sine samples are left for the aperture fit, "
+                         f"fewer than {MIN_APERTURE_SAMPLES}")
+    seen, edges = seen[kept], edges[kept]
 
     def fit(delay):
         tracked = np.polynomial.polynomial.polyval(pole_response(times, values, edges + delay, corner), transfer)
@@ -442,7 +448,8 @@ def decided_levels(crossings, slopes, measured, guesses, reach=1.5 * LSB):
 
     measured holds one row a sample, one column a comparator of the stage. Each sample is read on
     the comparator nearest its zero: its track-mode crossing nearest the guess, plus the measured
-    input over the slope there.
+    input over the slope there. A sample that reads more than reach from its guess is left out
+    (NaN), because its nearest crossing is then not the one it was decided on.
     """
     levels = []
     for row, guess in zip(np.asarray(measured, dtype=float), guesses):
@@ -450,10 +457,7 @@ def decided_levels(crossings, slopes, measured, guesses, reach=1.5 * LSB):
         places = np.asarray(crossings[comparator], dtype=float)
         nearest = int(np.argmin(np.abs(places - guess)))
         level = places[nearest] + row[comparator] / slopes[comparator][nearest]
-        if abs(level - guess) > reach:
-            raise BlockError(f"the decision at {guess * 1e3:.1f} mV reads {level * 1e3:.1f} mV, "
-                             f"more than {reach * 1e3:.1f} mV away")
-        levels.append(level)
+        levels.append(level if abs(level - guess) <= reach else np.nan)
     return np.array(levels)
 
 
@@ -482,8 +486,16 @@ def clocked_figures(data, samples, marks, times, values, parameters, vdd):
                                   - data[f"v(xdut.{COMPARATOR_INPUTS[bit][1]})"]) for bit in bits]).T
     seen = decided_levels([parameters["crossings"][bit] for bit in bits], [parameters["slopes"][bit] for bit in bits],
                           decided, guesses)
-    aperture, hold_gain = aperture_delay(seen, times, values, edges[sine], parameters["corner"],
-                                         parameters["transfer"], terms)
+    # A chain that decides far from its own track-mode crossings (a broken stage) leaves too few
+    # samples, and the held T/H output stands in, which the printed aperture_source says.
+    try:
+        aperture, hold_gain = aperture_delay(seen, times, values, edges[sine], parameters["corner"],
+                                             parameters["transfer"], terms)
+        source = 2
+    except BlockError:
+        aperture, hold_gain = aperture_delay(guesses, times, values, edges[sine], parameters["corner"],
+                                             parameters["transfer"], terms)
+        source = 0
     terms = hold_gain * terms + (hold_gain - 1) * np.array([0.0, 1.0, 0.0, 0.0])
     gain = parameters["transfer"][1]
 
@@ -500,4 +512,5 @@ def clocked_figures(data, samples, marks, times, values, parameters, vdd):
         measured.append(found)
         residues.append(found / step - memory)
     return {"parameters": {"hold": terms, "aperture": aperture, "track_start": track_start, "residues": residues},
-            "figures": {"th_residue": th_residue, "stage_residue_lsb": measured, "hold_gain": hold_gain}}
+            "figures": {"th_residue": th_residue, "stage_residue_lsb": measured, "hold_gain": hold_gain,
+                        "aperture_source": source, "aperture_samples": int(np.count_nonzero(np.isfinite(seen)))}}

@@ -3,6 +3,7 @@
 import ctypes
 import ctypes.util
 import os
+import resource
 
 import numpy as np
 
@@ -70,3 +71,10 @@ class Session:
 
     def close(self):
         self._log.close()
+
+
+def cpu_seconds():
+    """CPU time of this process, ngspice included, and of its finished children."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

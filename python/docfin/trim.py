@@ -137,8 +137,11 @@ def read_staircase(code, levels, codes):
     else:
         lowest_high = np.flatnonzero(high)[0]
         highest_low = np.flatnonzero(~high)[-1]
+        # A missing code 40 or 41 leaves a step of two codes, which is still the transition above
+        # code 40 (slow has shown 39 then 41). A wider step is no record of one transition.
         fine = levels.size < 2 or np.min(np.diff(levels)) <= LSB / 2
-        if fine and (codes[highest_low], codes[lowest_high]) != (BELOW, BELOW + 1):
+        if fine and (codes[highest_low], codes[lowest_high]) not in ((BELOW, BELOW + 1), (BELOW - 1, BELOW + 1),
+                                                                      (BELOW, BELOW + 2)):
             raise TrimError(f"no 40 to 41 transition at trim code {code}: codes step from "
                             f"{codes[highest_low]} to {codes[lowest_high]}")
         reading = Reading(code, levels, codes, (levels[lowest_high] + levels[highest_low]) / 2, True)
