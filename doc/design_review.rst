@@ -60,13 +60,13 @@ Before any circuit was drawn, the plan was worked through against the specificat
    * - R2.2
      - The model has no settling error, so the near-Nyquist SNDR row could pass on a converter whose stage 0 settles in two time constants.
      - model passes a bad converter
-     - The model, in a later release, takes each stage's residue of the previous sample from a clocked block simulation at the same corner.
-     - not built yet (listed in signoff/pending)
+     - The model takes each stage's residue of the previous sample from a clocked block simulation at the same corner and mismatch sample (a near full-scale step in the model bench's clocked run).
+     - model bench (stage residues printed beside sndr_db)
    * - R2.3
      - Offsets of stages 1 to 3 are missing from the model, so INL and SNDR rows could pass with 0.8 LSB edge shifts from stage 1.
      - model passes a bad converter
-     - The model, in a later release, takes the offset of every pair of stages 1 to 3 with its followers from the mismatch runs.
-     - not built yet (listed in signoff/pending)
+     - The model takes the crossing positions of all fifteen comparator inputs from a track-mode ramp of the whole chain in the same mismatch sample, so the offset of every pair of stages 1 to 3 with its followers and loads is in them.
+     - model bench (inl_model and sndr_model_slow over 5 mismatch samples)
    * - R2.4
      - An 81-level converter has no transition at 0 V. A trim that moves a transition to 0 V leaves half an LSB of error that its own bench would not see.
      - breaks midscale_after_trim

@@ -1,9 +1,10 @@
-"""CPU and wall minutes of every bench in a signoff run folder:
+"""Reported and wall minutes of every bench in a signoff run folder:
 python3 scripts/bench_times.py build/signoff/docfin
 
-CPU time is what each run reports: ngspice's total analysis time in a deck's run.log (rusage time,
-without the loading of the netlist and models), or the cpu_s figure of a command bench. Wall time
-comes from the file times of each run folder, and includes the waits for a core."""
+The reported time is what each run prints: ngspice's total analysis time in a deck's run.log
+(rusage time, without the loading of the netlist and models), or the cpu_s figure of a command
+bench, which is the CPU time of its process and its children. Wall time comes from the file times
+of each run folder, and includes any wait for a core."""
 
 import os
 import re
@@ -19,7 +20,7 @@ def wall_minutes(folder):
 
 
 def cpu_minutes(folder):
-    """Reported CPU minutes of one run, or None where the run reports none."""
+    """Reported minutes of one run, or None where the run reports none."""
     for name, pattern in REPORTS:
         path = os.path.join(folder, name)
         if os.path.exists(path):
@@ -44,7 +45,7 @@ def main():
         reported = [value for value in cpu if value is not None]
         rows.append((bench, len(runs), sum(reported) if reported else None, max(reported) if reported else None,
                      len(runs) - len(reported), sum(wall), max(wall)))
-    print("| Bench | Runs | CPU minutes in all | Longest run, CPU | Wall minutes in all | Longest run, wall |")
+    print("| Bench | Runs | Reported minutes in all | Longest run, reported | Wall minutes in all | Longest run, wall |")
     print("|---|---|---|---|---|---|")
     for bench, count, total, longest, missing, wall, wall_longest in rows:
         cpu = "not reported" if total is None else f"{total:.1f}" + (f" ({missing} runs not reported)" if missing else "")
