@@ -127,3 +127,8 @@ Before any circuit was drawn, the plan was worked through against the specificat
      - breaks sine64 and settling_residue on the drawn cell
      - The equalizers of R3.5 removed the memory, and the clock lines were shielded so that TRK and TRKB couple alike into both nets of every pair. The folder outputs then moved to metal5 buses (179 to 281 fF), and the extracted stage 0 converts at tt within 2 LSB. At slow the follower gates pull the folder common mode down at the start of each track phase, and it recovers too slowly through the loads, which starves the stage 1 tails, so the converter keeps the stage 0 schematic (listed in signoff/pending, layout_in_converter).
      - sine64 on a scratch configuration with the extracted stage 0; scripts/coupling_table.py on the reduced extraction
+   * - S1
+     - At slow the kick nfet clamped pcore to ncore, so the core started near the ramp's end and VBP (27 pF) read 97.5 % off.
+     - breaks bias_startup
+     - The kick nfet pulls pcore to VSS.
+     - startup on the whole core

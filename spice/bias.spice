@@ -17,6 +17,6 @@ xmp8 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 m=2 mult=2 as=4.64 ad=4.64
 xms1a pullup VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ weak pull-up, about 0.4 uA
 xms1b kick VSS pullup VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 as=0.12 ad=0.12 ps=1.42 pd=1.42 $ second half of the pull-up
 xms2 kick ncore VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ unit copy overpowers the pull-up
-xms3 pcore kick ncore VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ kick current into the core
+xms3 pcore kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ pulls pcore down until the core runs, from about 1.2 V at slow
 
 .ends bias
