@@ -90,7 +90,7 @@ The T/H samples on the rising edge of CLK. Stage k holds 0.5 (k + 1) periods aft
 Results
 -------
 
-Every figure below comes from the ``.ci/run`` of commit 901cd25 on a clean clone. The source column says what was simulated. "Transistors" means the schematics of every block with the extracted refladder and stage 0 on its schematic, because the drawn stage 0 does not yet convert at slow. "Model" means the real-number model with parameters from block simulations of those same netlists at the same corner and mismatch sample.
+Every figure below comes from the ``.ci/run`` of commit 146a5e2 on a clean clone. The source column says what was simulated. "Transistors" means the schematics of every block with the extracted refladder and stage 0 on its schematic, because the drawn stage 0 does not yet convert at slow. "Model" means the real-number model with parameters from block simulations of those same netlists at the same corner and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -173,11 +173,11 @@ Every figure below comes from the ``.ci/run`` of commit 901cd25 on a clean clone
      - 589 to 673 MHz, 699 to 815 ps, 0.987 to 0.989
      - 836 to 894 MHz, 346 to 449 ps, 0.997 to 1.002
      -
-   * - Bias current error 1 us after a supply ramp
+   * - Bias current error 1 us after a 10 us supply ramp from 0 V, worse of VBN and VBP with the whole core on them
      - transistors
-     - 0 %
-     - 0.01 %
-     - 0 %
+     - 0.0008 %
+     - 0.012 %
+     - 0.0002 %
      - 5 %
    * - Phase margin of the worse ladder loop
      - extracted refladder

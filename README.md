@@ -16,14 +16,14 @@ The datasheet (`doc/datasheet.rst`) gives the ports, timing, the model and the m
 
 ## Results
 
-The figures come from the `.ci/run` of commit 901cd25 on a clean clone. The transistor rows simulate the schematics with the extracted refladder (stage 0 on its schematic, see below), and the model rows simulate the real-number model with parameters from block simulations of the same netlists at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open stand in `signoff/pending` with their reasons.
+The figures come from the `.ci/run` of commit 146a5e2 on a clean clone. The transistor rows simulate the schematics with the extracted refladder (stage 0 on its schematic, see below), and the model rows simulate the real-number model with parameters from block simulations of the same netlists at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open stand in `signoff/pending` with their reasons.
 
 | Row | Source | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
 | sine64 largest code error | transistors, decoded by the SystemVerilog decoder | 1 LSB | 1 LSB | 1 LSB | 1 LSB at tt, 2 LSB at every corner | met |
 | sine64 rms error, SNDR | transistors | 0.47 LSB, 36.7 dB | 0.50 LSB, 36.2 dB | 0.45 LSB, 37.0 dB | | |
 | Power while converting sine64 | transistors | 11.3 mW | 7.6 mW | 16.4 mW | 12 mW at tt | met |
-| Bias start-up error | transistors | 0 % | 0.01 % | 0 % | 5 % | met |
+| Bias start-up error 1 us after a 10 us supply ramp, worse of VBN and VBP, whole core on both lines | transistors | 0.0008 % | 0.012 % | 0.0002 % | 5 % | met |
 | Ladder loop phase margin, worse loop | extracted refladder | 74.0 deg | 72.3 deg | 76.4 deg | 45 deg | met |
 | Stage 0 offset sigma, 30 samples | transistors | 2.20 mV | | | 3 mV | met |
 | Midscale error after trim, 5 samples a corner | transistors | at most 0.1 LSB | 0 LSB | at most 0.1 LSB | 0.5 LSB | met |
@@ -46,7 +46,7 @@ The figures come from the `.ci/run` of commit 901cd25 on a clean clone. The tran
 
 The error before trim is the clocked midscale transition at trim code 16, found by the production trim procedure, so it differs from the track-mode ramp that release 0.2 reported. The planted faults (a crossed fold input in the fold stages, a ring segment ten times too long in stage 0, two digits swapped in the alignment, and a ladder strap reaching a neighbour in the refladder layout) are each caught by the row they aim at.
 
-The INL row misses in one of fifteen samples (1.04 LSB at fast, sample 3), where the gain products of stages 0 to 2 stand below their window minimum. The converter still simulates the schematic of stage 0, because the drawn stage 0 does not convert at slow yet (`doc/failures.rst`, "Folder common mode pulled down by the follower gates at slow"). Stage 0 drawn alone meets its offset row on its extraction (2.43 mV over 30 samples), with DRC clean and LVS matched. The CI run takes more than twice the 30 minutes that it aims at (`signoff/pending`, ci_time).
+The INL row misses in one of fifteen samples (1.04 LSB at fast, sample 3), where the gain products of stages 0 to 2 stand below their window minimum. The converter still simulates the schematic of stage 0, because the drawn stage 0 does not convert at slow yet (`doc/failures.rst`, "Folder common mode pulled down by the follower gates at slow"). Stage 0 drawn alone meets its offset row on its extraction (2.43 mV over 30 samples), with DRC clean and LVS matched. The CI run takes 45 minutes against the 30 minutes that it aims at (`signoff/pending`, ci_time).
 
 ![sine64 at tt](doc/plots/sine64_tt.png)
 
@@ -68,31 +68,31 @@ make crossed  # outside CI: each block's shortest bench at the crossed corners o
 
 ## Bench times
 
-Minutes of each bench in the `.ci/run` of commit 901cd25, from `scripts/bench_times.py`. A command bench reports the CPU time of its process and children (`cpu_s`, ngspice included). A deck reports ngspice's total analysis time (`rusage time`), which leaves out the 12 s or so of loading the netlist and the SKY130 library and which in this run stayed within a few percent of the run's wall time, so for decks it is an analysis time and not a measured CPU time. The decoder, reset and flow benches report none (the flow took 3.0 minutes by its own clock). The three configurations run at once, and the planted faults run after all benches, which the table leaves out. The whole `.ci/run` took 73.0 minutes on 8 cores, with 379 CPU-minutes of user time, against its aim of 30 minutes (`signoff/pending`, ci_time).
+Minutes of each bench in the `.ci/run` of commit 146a5e2, from `scripts/bench_times.py`. A command bench reports the CPU time of its process and children (`cpu_s`, ngspice included). A deck reports ngspice's total analysis time (`rusage time`), which leaves out the 12 s or so of loading the netlist and the SKY130 library and which in this run stayed within about 10 % of the run's wall time, so for decks it is an analysis time and not a measured CPU time. The decoder, reset and flow benches report none (the flow took 2.8 minutes by its own clock). The three configurations run at once, and the planted faults run after all benches, which the table leaves out. The whole `.ci/run` took 45.0 minutes on 8 cores by its start and end times, against its aim of 30 minutes (`signoff/pending`, ci_time). Its user CPU time was not recorded.
 
 | Configuration | Bench | Runs | Reported minutes in all | Longest run, reported | Wall minutes in all | Longest run, wall |
 |---|---|---|---|---|---|---|
-| docfin | agreement | 1 | 24.2 | 24.2 | 20.6 | 20.6 |
-| docfin | decoder | 1 | not reported |  | 0.4 | 0.4 |
-| docfin | flow | 1 | not reported |  | 3.6 | 3.6 |
-| docfin | ladder_loop | 3 | 0.8 | 0.4 | 0.9 | 0.5 |
-| docfin | midscale_trim | 15 | 67.4 | 6.3 | 69.5 | 6.3 |
-| docfin | mismatch_ladder | 30 | 0.0 | 0.0 | 0.3 | 0.0 |
-| docfin | model | 15 | 76.1 | 5.9 | 81.7 | 5.9 |
-| docfin | overrange | 3 | 15.4 | 5.4 | 15.6 | 5.5 |
+| docfin | agreement | 1 | 17.7 | 17.7 | 14.6 | 14.6 |
+| docfin | decoder | 1 | not reported |  | 0.3 | 0.3 |
+| docfin | flow | 1 | not reported |  | 3.0 | 3.0 |
+| docfin | ladder_loop | 3 | 0.3 | 0.1 | 0.4 | 0.2 |
+| docfin | midscale_trim | 15 | 42.9 | 4.1 | 43.1 | 4.1 |
+| docfin | mismatch_ladder | 30 | 0.0 | 0.0 | 0.4 | 0.0 |
+| docfin | model | 15 | 44.4 | 3.6 | 49.4 | 4.5 |
+| docfin | overrange | 3 | 12.6 | 4.3 | 12.9 | 4.4 |
 | docfin | reset | 1 | not reported |  | 0.0 | 0.0 |
-| docfin | residue | 3 | 17.4 | 6.0 | 17.6 | 6.1 |
-| docfin | sine150 | 1 | 25.0 | 25.0 | 25.1 | 25.1 |
-| docfin | sine64 | 3 | 74.3 | 25.3 | 75.2 | 25.6 |
-| docfin | stage0_crossings | 3 | 1.4 | 0.6 | 1.5 | 0.6 |
-| docfin | stage0_offset | 30 | 39.4 | 1.7 | 42.3 | 1.8 |
-| docfin | stage_gains | 3 | 3.1 | 1.1 | 3.4 | 1.2 |
-| docfin | startup | 3 | 0.0 | 0.0 | 0.0 | 0.0 |
-| docfin | strobe_kick | 3 | 6.2 | 2.1 | 6.4 | 2.2 |
+| docfin | residue | 3 | 14.4 | 4.8 | 14.6 | 4.9 |
+| docfin | sine150 | 1 | 16.1 | 16.1 | 16.2 | 16.2 |
+| docfin | sine64 | 3 | 45.5 | 16.2 | 46.0 | 16.4 |
+| docfin | stage0_crossings | 3 | 1.4 | 0.5 | 1.5 | 0.6 |
+| docfin | stage0_offset | 30 | 14.7 | 1.0 | 16.2 | 1.0 |
+| docfin | stage_gains | 3 | 3.6 | 1.3 | 3.9 | 1.3 |
+| docfin | startup | 3 | 12.5 | 4.4 | 13.6 | 4.7 |
+| docfin | strobe_kick | 3 | 4.0 | 1.5 | 4.2 | 1.5 |
 | stage0 | clock_coupling | 3 | not reported |  | 0.0 | 0.0 |
-| stage0 | stage0_crossings | 3 | 3.9 | 1.5 | 4.2 | 1.7 |
-| stage0 | stage0_offset | 30 | 45.7 | 1.9 | 50.6 | 3.0 |
-| refladder | ladder_loop | 3 | 0.8 | 0.5 | 1.1 | 0.6 |
+| stage0 | stage0_crossings | 3 | 1.8 | 0.8 | 2.0 | 0.8 |
+| stage0 | stage0_offset | 30 | 28.6 | 1.1 | 32.2 | 2.0 |
+| refladder | ladder_loop | 3 | 0.2 | 0.1 | 0.4 | 0.2 |
 
 ## Layout of the repository
 
