@@ -363,3 +363,8 @@ Bias start-up held back by its kick device
 Once the startup bench placed the bias with the whole core on VBN and VBP (two copies of docfin_core, one on a 10 us supply ramp from 0 V and one at its operating point), the slow corner read VBP 97.5 % and VBN 15.9 % off 1 us after the ramp, with the supply current 39 % short (signoff sim of startup at slow). The earlier bench loaded the lines with gate-only devices and read VBN alone, so it never showed this. A scratch copy of the slow deck that saved the core nodes showed the cause. The kick nfet sat between pcore and ncore, and while the start-up held its gate high it clamped the two together. The core then sat near pcore = ncore = 0.55 V with well under a microamp from 1.2 V of supply up to 1.66 V, because ncore needs about 0.62 V before the unit copy overpowers the pull-up, and at ncore = pcore the pfet diode gets too little Vsg below that supply. The core ran only about 0.3 us before the end of the ramp. VBP had risen with VDD through the gates of every pfet on the line (about 27 pF) and came down at the 20 uA of its feed, 0.75 V/us, while the blocks it fed pulled VBN with them. The kick nfet now pulls pcore to VSS, so the core runs from about 1.2 V at slow (7 us into the ramp), VBP reaches its operating point by 9 us and then follows VDD, and both lines read within 0.012 % at slow. The operating point is unchanged, because the kick gate sits at 2 to 4 mV once the core runs. After a 1 us ramp VBP still lags (100 % off 1 us after it at slow, scratch run), so the fix holds for the 10 us ramp of the start-up row.
 
 The same bench first gave a supply current 9.5 % apart at tt with both bias lines exact. The DC operating point of the copy at its operating point had left the fifteen comparator SR latches at their metastable point (0.86 V on both outputs), where they draw crowbar current. The bench now holds those latches with C low for the operating point, and the two copies then agree within 0.005 %.
+
+Decoder program lost in a clone path with capitals
+--------------------------------------------------
+
+The agreement bench writes its own copy of the sine64 deck, with the project's root in place of ``$ROOT`` in d_cosim's sim_args. ngspice lowercases string parameters, so in a clone under /tmp/civgvY Icarus was asked for /tmp/civgvy/.../docfin_digital.vvp, found nothing, and every transistor code read 0, which gave model_agreement 49.2 LSB (clean-clone CI of commit c3a2c27). The clones of earlier CI runs had lowercase paths. The bench now links the root into its run folder as ``project`` and names the program by that lowercase relative path, as signoff does for its own decks.

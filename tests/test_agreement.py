@@ -1,7 +1,9 @@
+import os
+
 import numpy as np
 import pytest
 
-from docfin.agreement import rms_difference, transistor_deck
+from docfin.agreement import rms_difference, root_link, transistor_deck
 
 
 def test_rms_difference_of_known_codes():
@@ -29,3 +31,15 @@ def test_transistor_deck_takes_signoff_cells_in_place_of_its_own(tmp_path):
     assert not any(line.startswith(".lib") or "docfin_core.spice" in line for line in lines)
     assert '"/project/build/rtl/x.vvp"' in deck and "$ROOT" not in deck
     assert ".subckt docfin_core" in deck.lower()
+
+
+def test_root_link_is_lowercase_and_reaches_the_project(tmp_path):
+    root = tmp_path / "Project"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "x.vvp").write_text("program\n")
+    folder = tmp_path / "RunFolder"
+    folder.mkdir()
+    name = root_link(str(folder), str(root))
+    assert name == name.lower() and not os.path.isabs(name)
+    assert (folder / name / "build" / "rtl" / "x.vvp").read_text() == "program\n"
+    assert root_link(str(folder), str(root)) == name

@@ -45,9 +45,21 @@ def rms_difference(first, second):
     return float(np.sqrt(np.mean((first.astype(float) - second.astype(float)) ** 2)))
 
 
+def root_link(folder, root):
+    """The project's root as a lowercase name relative to the run folder.
+
+    ngspice lowercases string parameters such as d_cosim's sim_args, so an absolute path with capitals
+    names a file that does not exist."""
+    link = os.path.join(folder, "project")
+    if not os.path.islink(link):
+        os.symlink(root, link)
+    return "project"
+
+
 def start_transistors(folder, header, netlist, vdd, root):
     """The transistor sine64 run as its own ngspice process, so that it runs beside the block simulations."""
     os.makedirs(folder, exist_ok=True)
+    root = root_link(folder, root)
     with open(os.path.join(folder, ".spiceinit"), "w") as stream:
         stream.write("\n".join(SPICEINIT) + "\n")
     path = os.path.join(folder, "sine64.sp")
