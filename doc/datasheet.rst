@@ -82,6 +82,8 @@ Operating conditions
      - 85 C
      - low
 
+Conversion may start 1 us after the end of a supply ramp of 10 us from 0 V, when both bias lines are within the start-up row of the Results at every corner. After a faster ramp the bias lines are still far from their operating point 1 us after it: after a 1 us ramp VBP stood 64 % from it at tt and 100 % at slow (4.7 % at fast) (the startup bench with its ramp shortened, run outside CI on the netlists of commit 146a5e2, not kept). No start time is given for ramps faster than 10 us.
+
 Timing
 ------
 
@@ -90,7 +92,7 @@ The T/H samples on the rising edge of CLK. Stage k holds 0.5 (k + 1) periods aft
 Results
 -------
 
-Every figure below comes from the ``.ci/run`` of commit 146a5e2 on a clean clone. The source column says what was simulated. "Transistors" means the schematics of every block with the extracted refladder and stage 0 on its schematic, because the drawn stage 0 does not yet convert at slow. "Model" means the real-number model with parameters from block simulations of those same netlists at the same corner and mismatch sample.
+Every figure below comes from the ``.ci/run`` of commit 146a5e2 on a clean clone. The source column says what was simulated. "Transistors" means the schematics of every block with the extracted refladder and stage 0 on its schematic, because the drawn stage 0 does not yet convert (see Drawn cells). "Model" means the real-number model with parameters from block simulations of those same netlists at the same corner and mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,7 @@ Every figure below comes from the ``.ci/run`` of commit 146a5e2 on a clean clone
      - 0.64 to 0.77 LSB
      - 0.64 to 0.83 LSB
      - 0.68 to 1.04 LSB
-     - 1 LSB (missed in fast sample 3)
+     - 1 LSB (missed with mismatch at tt, slow and fast; see below)
    * - Model against transistors, RMS code difference on the 64-sample sine
      - model and transistors
      - 0.43 LSB
@@ -186,6 +188,8 @@ Every figure below comes from the ``.ci/run`` of commit 146a5e2 on a clean clone
      - 76.4 deg
      - 45 deg
 
+The INL row is missed with mismatch at tt and slow as well as at fast. The five model samples at tt and at slow stay within 1 LSB, but five samples a corner give no yield, and the model takes its crossings from track-mode ramps. The track-mode transfer of the converter's own netlists through the decoder with ideal comparators (TRIM = 16, terminal line, transitions by code density; runs outside CI, not kept) exceeds 1 LSB in 11 of 30 mismatch samples at tt (worst 2.17 LSB). With the extracted stage 0 it does so in 9 of 30 samples at tt, one of five at slow (1.36 LSB) and two of five at fast (1.54 and 1.10 LSB). Without mismatch it stays within 0.52 LSB at tt, slow, fast and the crossed corners, so the misses come with mismatch. In the model's fast sample 3 (1.04 LSB) the largest error follows the gain products of stages 0 to 2, which stand below their window minimum at fast.
+
 The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the model takes the integrated output noise of a .noise analysis of the T/H and stage 0 in track mode at midscale, referred to the input through the small-signal gain, and adds it to every held sample. It leaves out the noise of stages 1 to 3 and of the comparators.
 
 Decoder
@@ -220,7 +224,7 @@ The plots are made by ``scripts/plot_results.py`` from the records of the same C
 Drawn cells
 -----------
 
-The refladder and stage 0 are drawn by Magic Tcl scripts on the kit's device generators. The converter simulates the extracted refladder. Stage 0 is drawn and checked alone, and its own figures are below. In the converter its extraction gives 2 LSB at tt and 17 LSB at slow, which the next release takes on.
+The refladder and stage 0 are drawn by Magic Tcl scripts on the kit's device generators. The converter simulates the extracted refladder. Stage 0 is drawn and checked alone, and its own figures are below. It does not yet convert in the converter: with its extraction, sine64 misses its row at tt and slow (2 and 17 LSB) and at fast as well, so the converter simulates its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -245,4 +249,4 @@ The refladder and stage 0 are drawn by Magic Tcl scripts on the kit's device gen
 Open items
 ----------
 
-The rows that are not met stand in ``signoff/pending`` with their reasons. On this release they are the INL in one fast sample, the stage 0 crossing shift at slow and fast, the gain products against their window at fast (minima) and at tt and slow (maxima), the drawn stage 0 in the converter, and the CI time.
+The rows that are not met stand in ``signoff/pending`` with their reasons. On this release they are the INL with mismatch at tt, slow and fast, the stage 0 crossing shift at slow and fast, the gain products against their window at fast (minima) and at tt and slow (maxima), the drawn stage 0 in the converter, and the CI time.

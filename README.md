@@ -29,7 +29,7 @@ The figures come from the `.ci/run` of commit 146a5e2 on a clean clone. The tran
 | Midscale error after trim, 5 samples a corner | transistors | at most 0.1 LSB | 0 LSB | at most 0.1 LSB | 0.5 LSB | met |
 | Midscale error before trim, 5 samples a corner | transistors | -0.14 to 0.24 LSB | -0.78 to 0.20 LSB | -0.10 to 0.42 LSB | reported | |
 | SNDR at 45.4 MHz, 4096 samples, 5 samples | model | | 37.2 to 37.6 dB | | 32 dB at slow | met |
-| INL by code density after trim, 5 samples a corner | model | 0.64 to 0.77 LSB | 0.64 to 0.83 LSB | 0.68 to 1.04 LSB | 1 LSB | open at fast, sample 3 |
+| INL by code density after trim, 5 samples a corner | model | 0.64 to 0.77 LSB | 0.64 to 0.83 LSB | 0.68 to 1.04 LSB | 1 LSB | open with mismatch at tt, slow and fast |
 | SFDR at 45.4 MHz (stretch), 5 samples a corner | model | 47.5 to 51.5 dB | 47.3 to 49.7 dB | 43.9 to 48.6 dB | 42 dB | met |
 | Model against transistors on sine64 | model and transistors | 0.43 LSB rms | | | 0.5 LSB | met |
 | Code at 150 MS/s (stretch) | transistors | 1 LSB (SNDR 35.5 dB) | | | 1 LSB | met |
@@ -46,7 +46,7 @@ The figures come from the `.ci/run` of commit 146a5e2 on a clean clone. The tran
 
 The error before trim is the clocked midscale transition at trim code 16, found by the production trim procedure, so it differs from the track-mode ramp that release 0.2 reported. The planted faults (a crossed fold input in the fold stages, a ring segment ten times too long in stage 0, two digits swapped in the alignment, and a ladder strap reaching a neighbour in the refladder layout) are each caught by the row they aim at.
 
-The INL row misses in one of fifteen samples (1.04 LSB at fast, sample 3), where the gain products of stages 0 to 2 stand below their window minimum. The converter still simulates the schematic of stage 0, because the drawn stage 0 does not convert at slow yet (`doc/failures.rst`, "Folder common mode pulled down by the follower gates at slow"). Stage 0 drawn alone meets its offset row on its extraction (2.43 mV over 30 samples), with DRC clean and LVS matched. The CI run takes 45 minutes against the 30 minutes that it aims at (`signoff/pending`, ci_time).
+The INL row is missed with mismatch at tt and slow as well as at fast. The model meets it in its five samples at tt and at slow, but five samples a corner give no yield, and the track-mode transfer of the converter's netlists with mismatch exceeds 1 LSB in 11 of 30 samples at tt (the datasheet, Results). In the model's fast sample 3 (1.04 LSB) the largest error follows the gain products of stages 0 to 2, which stand below their window minimum at fast. The converter still simulates the schematic of stage 0, because the drawn stage 0 does not yet convert: with its extraction, sine64 misses its row at tt and slow (2 and 17 LSB) and at fast as well (`doc/failures.rst`, "Folder common mode pulled down by the follower gates at slow"). Stage 0 drawn alone meets its offset row on its extraction (2.43 mV over 30 samples), with DRC clean and LVS matched. The CI run takes 45 minutes against the 30 minutes that it aims at (`signoff/pending`, ci_time).
 
 ![sine64 at tt](doc/plots/sine64_tt.png)
 
