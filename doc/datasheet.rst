@@ -82,7 +82,7 @@ Operating conditions
      - 85 C
      - low
 
-Conversion may start 1 us after the end of a supply ramp of 10 us from 0 V, when both bias lines are within the start-up row of the Results at every corner. After a faster ramp the bias lines are still far from their operating point 1 us after it: after a 1 us ramp VBP stood 64 % from it at tt and 100 % at slow (4.7 % at fast) (the startup bench with its ramp shortened, run outside CI on the netlists of commit 146a5e2, not kept). No start time is given for ramps faster than 10 us.
+Conversion may start 1 us after the end of a supply ramp of 10 us from 0 V, when both bias lines are within the start-up row of the Results at every corner. After a faster ramp the bias lines are still far from their operating point 1 us after it: after a 1 us ramp VBP stood 64 % from it at tt, 100 % at slow and 4.7 % at fast, in the startup bench with its ramp shortened, run outside CI on the netlists of commit 146a5e2 and not kept. No start time is given for ramps faster than 10 us.
 
 Timing
 ------
