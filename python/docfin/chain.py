@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 from .decode import STAGE_BITS, LO, M0, HI, decode_word, word_of
+from .stimulus import FIRST_EDGE, PERIOD
 
 CORE = "spice/docfin_core.spice"
 
@@ -36,6 +37,43 @@ def instance(nodes, path=CORE):
     if missing:
         raise ValueError(f"no bench node for the core ports {missing}")
     return "xdut " + " ".join(nodes[port.lower()] for port in ports) + " docfin_core"
+
+
+def core_deck(title, header, netlist, vdd, stimulus, trims):
+    """A deck of the whole core for a bench that runs track-mode ramps and then a clocked run.
+
+    The stimulus lines drive srcp and srcn and hold a source vselect, high in track mode; each
+    input is fed through 25 ohm, each reference through 100 ohm, the clock through 50 ohm and
+    TRACK through 1 kohm. trims gives each trim bit the value text of its source, fed through
+    1 kohm. Each comparator output carries 10 fF.
+    """
+    nodes = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vrefp": "vrefp", "vrefn": "vrefn",
+             "clk": "clk", "track": "track"}
+    nodes |= {f"trim{bit}": f"trim{bit}" for bit in range(5)}
+    nodes |= {f"c{bit}": f"c{bit}" for bit in range(15)}
+    lines = [f"* {title}", f".include {header}", f".include {netlist}", core_text(), f"vdd vdd 0 {vdd}"]
+    lines += stimulus
+    lines += ["rsrcp srcp inp 25", "rsrcn srcn inn 25",
+              "vrefp vrefps 0 0.55", "vrefn vrefns 0 0.05", "rrefp vrefps vrefp 100", "rrefn vrefns vrefn 100",
+              # The clock waits a second, so the ramps carry no clock breakpoints; start_clock moves it in.
+              f"vclk clks 0 pulse(0 {vdd} 1 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
+              "rclk clks clk 50",
+              f"vtrack tracks 0 dc {vdd}", "rtrack tracks track 1k"]
+    for bit in range(5):
+        lines += [f"vtrim{bit} trims{bit} 0 {trims[bit]}", f"rtrim{bit} trims{bit} trim{bit} 1k"]
+    lines += [f"cl{bit} c{bit} 0 10f" for bit in range(15)]
+    lines.append(instance(nodes))
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def start_clock(session, vdd):
+    """Turns a core deck from track mode to the clocked run: TRACK and vselect low, and the
+    clock's first rising edge at FIRST_EDGE."""
+    session.command("alter vtrack dc = 0")
+    session.command("alter vselect dc = 0")
+    session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p "
+                    f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
 
 
 def comparator_vectors():

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from .chain import comparator_vectors, core_text, dc_codes, instance, transition
+from .chain import comparator_vectors, core_deck, dc_codes, start_clock, transition
 from .measure import CaptureError
 from .record import COLUMNS, convert
 from .session import Session, SpiceError, cpu_seconds
@@ -30,31 +30,15 @@ def stair_source(levels):
 
 
 def deck(header, netlist, vdd):
-    nodes = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vrefp": "vrefp", "vrefn": "vrefn",
-             "clk": "clk", "track": "track"}
-    nodes |= {f"trim{bit}": f"trim{bit}" for bit in range(5)}
-    nodes |= {f"c{bit}": f"c{bit}" for bit in range(15)}
     # The bench selects between a slow ramp with the clock held (select high) and the clocked staircase.
-    lines = ["* docfin midscale trim search", f".include {header}", f".include {netlist}", core_text(),
-             f"vdd vdd 0 {vdd}",
-             f"vramp ramp 0 pwl(0 {RAMP_LOW} {RAMP_TIME / 2:.4e} {RAMP_HIGH} {RAMP_TIME:.4e} {RAMP_LOW})",
-             # The staircase is written in before each clocked run, so the ramps carry none of its breakpoints.
-             f"vstair stair 0 pwl(0 {TARGET:.6f} 1 {TARGET:.6f})",
-             "vselect select 0 dc 1",
-             "bsrcp srcp 0 v=0.3+0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
-             "bsrcn srcn 0 v=0.3-0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
-             "rsrcp srcp inp 25", "rsrcn srcn inn 25",
-             "vrefp vrefps 0 0.55", "vrefn vrefns 0 0.05", "rrefp vrefps vrefp 100", "rrefn vrefns vrefn 100",
-             # The clock waits a second, so the ramps carry no clock breakpoints; it is moved in before the staircase.
-             f"vclk clks 0 pulse(0 {vdd} 1 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
-             "rclk clks clk 50",
-             f"vtrack tracks 0 dc {vdd}", "rtrack tracks track 1k"]
-    for bit, level in trim_sources(MID_CODE, vdd).items():
-        lines += [f"vtrim{bit} trims{bit} 0 dc {level}", f"rtrim{bit} trims{bit} trim{bit} 1k"]
-    lines += [f"cl{bit} c{bit} 0 10f" for bit in range(15)]
-    lines.append(instance(nodes))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    stimulus = [f"vramp ramp 0 pwl(0 {RAMP_LOW} {RAMP_TIME / 2:.4e} {RAMP_HIGH} {RAMP_TIME:.4e} {RAMP_LOW})",
+                # The staircase is written in before each clocked run, so the ramps carry none of its breakpoints.
+                f"vstair stair 0 pwl(0 {TARGET:.6f} 1 {TARGET:.6f})",
+                "vselect select 0 dc 1",
+                "bsrcp srcp 0 v=0.3+0.5*(v(select)>0.5 ? v(ramp) : v(stair))",
+                "bsrcn srcn 0 v=0.3-0.5*(v(select)>0.5 ? v(ramp) : v(stair))"]
+    trims = {bit: f"dc {level}" for bit, level in trim_sources(MID_CODE, vdd).items()}
+    return core_deck("docfin midscale trim search", header, netlist, vdd, stimulus, trims)
 
 
 def apply_code(session, code, vdd):
@@ -80,9 +64,7 @@ def staircase(session, code, vdd, folder, levels):
     apply_code(session, code, vdd)
     count = WARMUP + len(levels)
     session.command(f"alter @vstair[pwl] = [ {stair_source(levels)} ]")
-    session.command("alter vtrack dc = 0")
-    session.command("alter vselect dc = 0")
-    session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
+    start_clock(session, vdd)
     stop = FIRST_EDGE + (count + 3) * PERIOD
     # A 100 ps step limit gave the same codes as 50 ps on a staircase at tt in two thirds of the time;
     # the clock edges set their own breakpoints.

@@ -5,7 +5,7 @@ import time as clock
 
 import numpy as np
 
-from .chain import COMPARATOR_INPUTS, core_text, instance
+from .chain import COMPARATOR_INPUTS, core_deck, start_clock
 from .decode import HI, LO, M0, STAGE_BITS
 from .gains import stage_figures
 from .kick import HOLD
@@ -68,41 +68,25 @@ def ramp_corners():
 
 
 def deck(header, netlist, vdd):
-    nodes = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "vrefp": "vrefp", "vrefn": "vrefn",
-             "clk": "clk", "track": "track"}
-    nodes |= {f"trim{bit}": f"trim{bit}" for bit in range(5)}
-    nodes |= {f"c{bit}": f"c{bit}" for bit in range(15)}
     corners = ramp_corners()
     ramp = " ".join(f"{t:.5e} {x:.5f}" for t, x in corners)
     switch = corners[2][0]
-    lines = ["* docfin model block simulations", f".include {header}", f".include {netlist}", core_text(),
-             f"vdd vdd 0 {vdd}",
-             # dc 0 sets the operating point of the AC and noise runs at midscale; ac 1 is one volt of x
-             f"vramp ramp 0 dc 0 ac 1 pwl({ramp})",
-             "vstair stair 0 pwl(0 0 1 0)",
-             # The closing sine of the clocked run comes from its own source: ngspice drops an alter
-             # line of more than about fifty PWL points without a word.
-             f"vsine sine 0 sin(0 {APERTURE_SINE[0]} {APERTURE_SINE[1]})",
-             "vsinesel sinesel 0 pwl(0 0 1 0)",
-             "vselect select 0 dc 1",
-             "bx x 0 v=v(select)>0.5 ? v(ramp) : (v(sinesel)>0.5 ? v(sine) : v(stair))",
-             "bsrcp srcp 0 v=0.3+0.5*v(x)",
-             "bsrcn srcn 0 v=0.3-0.5*v(x)",
-             "rsrcp srcp inp 25", "rsrcn srcn inn 25",
-             "vrefp vrefps 0 0.55", "vrefn vrefns 0 0.05", "rrefp vrefps vrefp 100", "rrefn vrefns vrefn 100",
-             # The clock waits a second, so the ramps carry no clock breakpoints; it is moved in for the clocked run.
-             f"vclk clks 0 pulse(0 {vdd} 1 100p 100p {PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e})",
-             "rclk clks clk 50",
-             f"vtrack tracks 0 dc {vdd}", "rtrack tracks track 1k"]
+    # dc 0 sets the operating point of the AC and noise runs at midscale; ac 1 is one volt of x
+    stimulus = [f"vramp ramp 0 dc 0 ac 1 pwl({ramp})",
+                "vstair stair 0 pwl(0 0 1 0)",
+                # The closing sine of the clocked run comes from its own source: ngspice drops an alter
+                # line of more than about fifty PWL points without a word.
+                f"vsine sine 0 sin(0 {APERTURE_SINE[0]} {APERTURE_SINE[1]})",
+                "vsinesel sinesel 0 pwl(0 0 1 0)",
+                "vselect select 0 dc 1",
+                "bx x 0 v=v(select)>0.5 ? v(ramp) : (v(sinesel)>0.5 ? v(sine) : v(stair))",
+                "bsrcp srcp 0 v=0.3+0.5*v(x)",
+                "bsrcn srcn 0 v=0.3-0.5*v(x)"]
     # the trim code steps from mid to the probe code where the full ramp ends
     probe = trim_sources(PROBE_CODE, vdd)
-    for bit, level in trim_sources(MID_CODE, vdd).items():
-        lines += [f"vtrim{bit} trims{bit} 0 dc {level} pwl(0 {level} {switch:.5e} {level} {switch + 1e-9:.5e} {probe[bit]})",
-                  f"rtrim{bit} trims{bit} trim{bit} 1k"]
-    lines += [f"cl{bit} c{bit} 0 10f" for bit in range(15)]
-    lines.append(instance(nodes))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    trims = {bit: f"dc {level} pwl(0 {level} {switch:.5e} {level} {switch + 1e-9:.5e} {probe[bit]})"
+             for bit, level in trim_sources(MID_CODE, vdd).items()}
+    return core_deck("docfin model block simulations", header, netlist, vdd, stimulus, trims)
 
 
 def saved_vectors():
@@ -406,10 +390,7 @@ def run(session, path, vdd):
     session.command(f"alter @vsinesel[pwl] = [ 0 0 {start - 0.1e-9:.5e} 0 {start:.5e} 1 ]")
     for bit, level in trim_sources(MID_CODE, vdd).items():
         session.command(f"alter @vtrim{bit}[pwl] = [ 0 {level} 1 {level} ]")
-    session.command("alter vtrack dc = 0")
-    session.command("alter vselect dc = 0")
-    session.command(f"alter @vclk[pulse] = [ 0 {vdd} {FIRST_EDGE - 50e-12:.4e} 100p 100p "
-                    f"{PERIOD / 2 - 100e-12:.4e} {PERIOD:.4e} ]")
+    start_clock(session, vdd)
     # the last reading is the stage 2 decision of the last sample
     stop = FIRST_EDGE + (len(samples) - 1) * PERIOD + DECISION_READ + 0.5e-9
     session.command("save time " + " ".join(saved_vectors()))
