@@ -430,35 +430,38 @@ proc lay::reswidth {model} {
 
 # RESISTOR UNITS
 # Separate res_high_po segments, each a kit cell of its own with the guard rings of neighbours laid
-# on each other, between two dummies tied to the ring. The first node leaves the top head left of
-# the centre line and the second the bottom head right of it, so the two risers of a segment
-# pass each other. A sensitive node takes the head nearer the channel. Returns the right edge.
+# on each other, between two dummies tied to the ring. Units may differ in length, each centred on
+# the row's line, and a dummy takes the length of the unit beside it. The first node leaves the
+# top head left of the centre line and the second the bottom head right of it, so the two risers
+# of a segment pass each other. A sensitive node takes the head nearer the channel. Returns the
+# right edge.
 proc lay::resunits {row names x0 yc dummynet} {
     variable riseup
     lassign [device [lindex $names 0]] nodes model params
-    set l [dict get $params l]
     set w [reswidth $model]
-    set def [cell $model w $w l $l nx 1 viagl 100 viagr 100]
     set ring [expr {($w + 0.48) / 2.0 + 0.325}]
     set pitch [expr {2.0 * $ring}]
-    set hl [expr {$l / 2.0}]
-    set headlow [expr {$hl - 0.025}]
-    set headhigh [expr {$hl + 2.02}]
-    set yhead [expr {($headlow + $headhigh) / 2.0}]
     set units [concat - $names -]
     set x [expr {$x0 + 0.5 + $ring + 0.21}]
-    foreach name $units {
-        place $def $x $yc
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        set name [lindex $units $i]
+        set own [expr {$name ne "-" ? $name : [lindex $names [expr {$i == 0 ? 0 : "end"}]]}]
+        lassign [device $own] nodes model2 params2
+        if {$model2 ne $model} { error "$name differs in model from its row" }
+        set l [dict get $params2 l]
+        set hl [expr {$l / 2.0}]
+        set headlow [expr {$hl - 0.025}]
+        set headhigh [expr {$hl + 2.02}]
+        set yhead [expr {($headlow + $headhigh) / 2.0}]
+        place [cell $model w $w l $l nx 1 viagl 100 viagr 100] $x $yc
         if {$name eq "-"} {
-            set side [expr {$x < $x0 + $pitch + 1.0 ? -1 : 1}]
+            set side [expr {$i == 0 ? -1 : 1}]
             foreach sy {1 -1} {
                 paint metal1 [expr {$x - 0.25}] [expr {$yc + $sy * ($headlow + 0.3)}] \
                     [expr {$x + $side * $ring}] [expr {$yc + $sy * ($headhigh - 0.3)}]
             }
             pin $row $dummynet $x [expr {$yc + $yhead}] metal1
         } else {
-            lassign [device $name] nodes model2 params2
-            if {$model2 ne $model || [dict get $params2 l] != $l} { error "$name differs from its row" }
             lassign $nodes near far
             if {[sensitive $far] && ![sensitive $near]} { lassign $nodes far near }
             if {$riseup} { lassign [list $near $far] top bottom } else { lassign [list $far $near] top bottom }

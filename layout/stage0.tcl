@@ -155,7 +155,7 @@ proc floorplan {} {
     # The ring stands after the second folder follower, over the middle of the follower rows, so
     # that no ring tap runs further than half a follower row to its follower.
     set i 0
-    set ringentry [list res $ring]
+    set ringentry [list units $ring]
     foreach f [concat $folderfollowers $ringfollowers] {
         if {$i == 2} { lappend folderrow {*}$ringentry }
         set named [list $f/xpass $f/xclamp $f/xstop $f/xsink $f/xhold $f/xfollow]

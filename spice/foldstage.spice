@@ -33,24 +33,24 @@ xfold2 VDD VSS I2P I2N I5P I5N I8P I8N VBN VBP F2P F2N foldstage_folder
 
 * INTERPOLATION RING
 * The P chain runs into the N side after R8P, so the ring closes on the inverted first folder.
-xseg0 F0P R1P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ 5 kohm, a 3 kohm ring halves the folder gain
-xseg1 R1P R2P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg2 R2P F1P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg3 F1P R4P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg4 R4P R5P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg5 R5P F2P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg6 F2P R7P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg7 R7P R8P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg8 R8P F0N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg9 F0N R1N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg10 R1N R2N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg11 R2N F1N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg12 F1N R4N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg13 R4N R5N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg14 R5N F2N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg15 F2N R7N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg16 R7N R8N VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
-xseg17 R8N F0P VSS sky130_fd_pr__res_high_po_0p69 l=9.5   $ matches xseg0
+xseg0 F0P R1P VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ 5.34 kohm at tt beside a folder node, taps at 0.356 and 0.644 of the 15 kohm between folders, as in the stage 0 ring; equal segments pulled each tap crossing 6 % of its spacing toward the folder crossing
+xseg1 R1P R2P VSS sky130_fd_pr__res_high_po_0p69 l=8.05   $ 4.32 kohm at tt in the middle, 15 kohm between folders as with three 5 kohm segments, since a 3 kohm ring halves the folder gain
+xseg2 R2P F1P VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg3 F1P R4P VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg4 R4P R5P VSS sky130_fd_pr__res_high_po_0p69 l=8.05   $ matches xseg1
+xseg5 R5P F2P VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg6 F2P R7P VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg7 R7P R8P VSS sky130_fd_pr__res_high_po_0p69 l=8.05   $ matches xseg1
+xseg8 R8P F0N VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg9 F0N R1N VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg10 R1N R2N VSS sky130_fd_pr__res_high_po_0p69 l=8.05   $ matches xseg1
+xseg11 R2N F1N VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg12 F1N R4N VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg13 R4N R5N VSS sky130_fd_pr__res_high_po_0p69 l=8.05   $ matches xseg1
+xseg14 R5N F2N VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg15 F2N R7N VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
+xseg16 R7N R8N VSS sky130_fd_pr__res_high_po_0p69 l=8.05   $ matches xseg1
+xseg17 R8N F0P VSS sky130_fd_pr__res_high_po_0p69 l=10.22   $ matches xseg0
 
 * RING WIRING
 cwf0p F0P VSS 20f   $ about 20 fF of route per ring node side

@@ -101,24 +101,24 @@ xbleed2n F2N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 m=13 mult=13 as=4
 xbleed2nhalf F2N VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ matches xbleed2phalf
 
 * RING
-xring0 F0P R1P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ 3.2 kohm, a segment settles in under 0.1 ns and a folder sees 9.5 kohm to each neighbour
-xring1 R1P R2P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring2 R2P F1P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring3 F1P R4P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring4 R4P R5P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring5 R5P F2P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring6 F2P R7P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring7 R7P R8P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring8 R8P F0N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring9 F0N R1N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring10 R1N R2N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring11 R2N F1N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring12 F1N R4N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring13 R4N R5N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring14 R5N F2N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring15 F2N R7N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring16 R7N R8N VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
-xring17 R8N F0P VSS sky130_fd_pr__res_high_po_0p69 l=6.1   $ matches xring0
+xring0 F0P R1P VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ 3.62 kohm at tt beside a folder node: the folder outputs are near sinusoidal, so equal segments pulled each tap crossing 0.12 to 0.15 LSB toward the folder crossing beside it; taps at 0.355 and 0.645 of the 10.2 kohm between folders put them back
+xring1 R1P R2P VSS sky130_fd_pr__res_high_po_0p69 l=5.14   $ 2.95 kohm at tt in the middle, so a folder still sees 10.2 kohm to each neighbour and a segment settles in under 0.1 ns
+xring2 R2P F1P VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring3 F1P R4P VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring4 R4P R5P VSS sky130_fd_pr__res_high_po_0p69 l=5.14   $ matches xring1
+xring5 R5P F2P VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring6 F2P R7P VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring7 R7P R8P VSS sky130_fd_pr__res_high_po_0p69 l=5.14   $ matches xring1
+xring8 R8P F0N VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring9 F0N R1N VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring10 R1N R2N VSS sky130_fd_pr__res_high_po_0p69 l=5.14   $ matches xring1
+xring11 R2N F1N VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring12 F1N R4N VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring13 R4N R5N VSS sky130_fd_pr__res_high_po_0p69 l=5.14   $ matches xring1
+xring14 R5N F2N VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring15 F2N R7N VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
+xring16 R7N R8N VSS sky130_fd_pr__res_high_po_0p69 l=5.14   $ matches xring1
+xring17 R8N F0P VSS sky130_fd_pr__res_high_po_0p69 l=6.58   $ matches xring0
 
 * RING WIRING
 cwf0p F0P VSS 20f   $ estimated ring wire, about 130 um
