@@ -374,6 +374,11 @@ Interpolated crossings pulled toward the folder crossings
 
 inl_model missed its 1 LSB in fast mismatch sample 3 (1.038 LSB; signoff sim of model at fast, 5 samples, on commit 96a1d06, which gave the figure of the CI runs). Every code transition is a crossing of the middle stage 3 comparator, so the INL is the error of those crossings alone. Without mismatch the model's INL was 0.443, 0.348 and 0.244 LSB at fast, tt and slow, in a pattern that repeats every 9 LSB. The crossings in the model's parameters (one run a corner without mismatch) showed why: each stage 1 comparator fed by interpolated taps of the stage 0 ring crossed 0.155, 0.146 and 0.116 LSB (fast, tt, slow) nearer the folder crossing beside it than its place, 5 % of its 3 LSB spacing, and each stage 2 comparator on interpolated taps of a fold-stage ring 0.06 to 0.067 LSB, 6 % of its spacing. The folder outputs are near sinusoidal, and a tap a third of the way between two sinusoids 60 degrees apart crosses at 19.1 degrees, not 20. Mismatch came on top without one source leading: with the mismatch of a group nulled on a scratch copy (mult=1000000 on its devices, which scales only their own draws and leaves every other draw in place), fast sample 3 read 0.87 LSB without the switched followers', 0.91 without the fold-stage pairs', 0.85 without all of stage 0's and 0.96 without the rest of the fold stages'.
 
-The ring segments beside a folder node are now longer than the middle one, so that the taps sit at 0.355 and 0.645 of the span between two folders, with the same total: 3.62, 2.95 and 3.62 kohm at tt in stage 0 against three of 3.40 kohm, and 5.34, 4.32 and 5.34 kohm in the fold stages against three of 5.00 kohm. A first version on stage 0 alone with taps at 0.349 took out about 60 % of the pull and gave 0.71 to 0.90 LSB at fast; the taps at 0.355 on stage 0 alone gave 0.69 to 0.86 LSB. With both rings, and without mismatch, the pulls fell to 0.004 (stage 1) and 0.011 LSB (stage 2) at fast and the INL to 0.267, 0.121 and 0.156 LSB at fast, tt and slow. With mismatch (5 samples a corner) the model read 0.69 to 0.82 LSB at fast against 0.68 to 1.04, 0.56 to 0.84 at tt against 0.64 to 0.78, and 0.51 to 0.97 at slow against 0.64 to 0.83 (signoff sim of model on scratch copies with these netlists, beside the old netlists on the same host). The mean over the 15 samples fell from 0.76 to 0.70 LSB, but sample 2 rose at tt (0.68 to 0.84) and at slow (0.74 to 0.97), where a broad bow of that sample's draw, present before, now adds to a ring term at transition 64; slow is over-corrected by about 0.06 LSB in that sample. The same change narrowed the spread of crossing slopes within each gain product (section "Crossing slopes spread by the interpolation rings"): stage_gains gave the product of stages 0 to 3 at 1.005 of its minimum at fast (0.998 before) and that of stages 0 to 2 at 0.955 (0.90), and the maxima at slow at 1.007, 1.124 and 1.218 (1.01, 1.16, 1.27). sine64 kept 1 LSB at tt and slow, residue read 0.109, 0.140 and 0.041 LSB at tt, slow and fast (0.07, 0.15, 0.05), midscale_trim at slow 0 LSB in its five samples, the over-range codes held at slow and fast, and the stage 0 crossing shift did not move (1.74, 3.39 and 4.55 mV).
+The ring segments beside a folder node are now longer than the middle one, so that the taps sit at 0.355 and 0.645 of the span between two folders, with the same total: 3.62, 2.95 and 3.62 kohm at tt in stage 0 against three of 3.40 kohm, and 5.34, 4.32 and 5.34 kohm in the fold stages against three of 5.00 kohm. A first version on stage 0 alone with taps at 0.349 took out about 60 % of the pull and gave 0.71 to 0.90 LSB at fast; the taps at 0.355 on stage 0 alone gave 0.69 to 0.86 LSB. With both rings, and without mismatch, the pulls fell to 0.004 (stage 1) and 0.011 LSB (stage 2) at fast and the INL to 0.267, 0.121 and 0.156 LSB at fast, tt and slow. With mismatch (5 samples a corner) the model read 0.69 to 0.82 LSB at fast against 0.68 to 1.04, 0.56 to 0.84 at tt against 0.64 to 0.78, and 0.51 to 0.97 at slow against 0.64 to 0.83 (signoff sim of model on scratch copies with these netlists, beside the old netlists on the same host). The mean over the 15 samples fell from 0.76 to 0.70 LSB, but sample 2 rose at tt (0.68 to 0.84) and at slow (0.74 to 0.97), where a broad bow of that sample's draw, present before, now adds to a ring term at transition 64; slow is over-corrected by about 0.06 LSB in that sample. The same change narrowed the spread of crossing slopes within each gain product (section "Crossing slopes spread by the interpolation rings"): stage_gains gave the product of stages 0 to 3 at 1.005 of its minimum at fast (0.998 before) and that of stages 0 to 2 at 0.955 (0.90), and the maxima at slow at 1.007, 1.124 and 1.218 (1.01, 1.16, 1.27). sine64 kept 1 LSB at tt, slow and fast, residue read 0.109, 0.140 and 0.041 LSB at tt, slow and fast (0.07, 0.15, 0.05), midscale_trim at slow 0 LSB in its five samples, the over-range codes held at slow and fast, and the stage 0 crossing shift did not move (1.74, 3.39 and 4.55 mV).
 
-The layout script drew a ring as one kit string of equal segments, so LVS failed on the new lengths. The stage 0 ring is now drawn as separate res_high_po units of their own lengths between two dummies (lay::resunits takes a length a unit), DRC clean and LVS matched, 744 by 343 um against 736 by 343 um. The largest TRKB coupling difference of a pair rose from 0.393 to 0.488 fF (F2P against F2N), within the 0.5 fF of clock_coupling_symmetry.
+The layout script drew a ring as one kit string of equal segments, so LVS failed on the new lengths. The stage 0 ring is now drawn as separate res_high_po units of their own lengths between two dummies (lay::resunits takes a length a unit), DRC clean and LVS matched, 744 by 343 um against 736 by 343 um. The largest TRKB coupling difference of a pair rose from 0.393 to 0.488 fF (F2P against F2N), within the 0.5 fF of clock_coupling_symmetry. In the reduced extraction the ring taps carry 36.8 to 56.2 fF against 31.5 to 52.1 fF before, and the folder outputs 184 to 284 fF against 179 to 281 fF (scripts/coupling_table.py).
+
+Planted ring fault voided by its own INL record
+-----------------------------------------------
+
+With the unequal ring segments the planted stage 0 ring fault moved to the middle segment between R4P and R5P (51.4 um for 5.14 um). The .ci/run of commit 21b4a00 then failed on that fault: the model gave 27.1 to 27.9 dB of SNDR at slow in four samples, but in sample 2 its code-density ramp (+-0.52 V) did not reach code 80 or code 0, the bench stopped with an error, and signoff took the row as unmeasured rather than failed. The SNDR of that run stands on its own sine record. The model bench now leaves out only the density figures (INL, absolute INL, DNL, missing codes) when the ramp misses an end code, says so in its log, and prints every other figure, so the INL row of such a run has no value and counts as an error, never as a pass, while the SNDR row is judged. On a scratch copy with the fault applied, signoff sim of model at slow gave 27.1 to 27.9 dB in all five samples, sample 2 27.23 dB, with inl_model not measured in sample 2.

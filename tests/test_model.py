@@ -149,6 +149,28 @@ def test_code_density_refuses_a_ramp_short_of_full_scale():
         model.code_density_transitions(quantize(x, (np.arange(1, 81) - 40.5) * LSB), -0.3, 0.52)
 
 
+
+def test_density_figures_without_an_end_code_give_no_figures():
+    # a part whose transitions all sit 3 LSB high puts its last one past the ramp's end, so no code 80
+    x = np.linspace(-0.52, 0.52, 81 * 100)
+    shifted = (np.arange(1, 81) - 40.5) * LSB + 3 * LSB
+    density, reason = model.density_figures(quantize(x, shifted))
+    assert density is None
+    assert "end codes" in reason
+
+
+def test_density_figures_of_an_ideal_ramp():
+    x = np.linspace(-0.52, 0.52, 81 * 100)
+    density, reason = model.density_figures(quantize(x, (np.arange(1, 81) - 40.5) * LSB))
+    assert reason == ""
+    assert density["inl"] < 0.05 and density["dnl"] < 0.05 and density["missing"] == 0
+
+
+def test_density_figures_still_refuse_a_short_record():
+    with pytest.raises(ValueError):
+        model.density_figures(np.arange(81))
+
+
 # BLOCK MEASUREMENTS
 
 def ramp_record(places, slopes, lag=2e-3, points=4001):

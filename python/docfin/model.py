@@ -33,6 +33,10 @@ class ModelError(RuntimeError):
     """The model could not be built or run, or its output cannot be read."""
 
 
+class DensityRangeError(ValueError):
+    """A code-density ramp that does not reach both end codes, so no transition can be placed."""
+
+
 # STIMULI
 
 @dataclass
@@ -228,7 +232,7 @@ def code_density_transitions(codes, low, high, levels=LEVELS):
     if counts.size > levels:
         raise ValueError(f"codes above {levels - 1} in the record")
     if counts[0] == 0 or counts[-1] == 0:
-        raise ValueError("the ramp does not reach both end codes")
+        raise DensityRangeError("the ramp does not reach both end codes")
     spacing = (high - low) / (codes.size - 1)
     return low - spacing / 2 + spacing * np.cumsum(counts)[:-1], counts
 
@@ -274,6 +278,18 @@ def density_record(model, code, limit=DENSITY_LIMIT):
     return model.run(stimulus, count, code, name="density"), count
 
 
+def density_figures(codes, limit=DENSITY_LIMIT):
+    """INL, absolute INL, DNL and missing codes of a density record, or None with the reason when
+    the ramp does not reach both end codes; any other fault of the record raises."""
+    try:
+        transitions, counts = code_density_transitions(codes, -limit, limit)
+    except DensityRangeError as error:
+        return None, str(error)
+    inl, absolute, dnl = linearity(transitions)
+    return {"inl": largest(inl), "absolute": largest(absolute), "dnl": largest(dnl),
+            "missing": int(np.count_nonzero(counts == 0))}, ""
+
+
 def print_figures(parameters, figures, trim, sine, density):
     print(f"trim_code = {trim.code}")
     print(f"trim_step_mv = {trim.step_v * 1e3:.4f}")
@@ -309,6 +325,10 @@ def print_figures(parameters, figures, trim, sine, density):
     print(f"sfdr_db = {sine['sfdr']:.2f}")
     print(f"sfdr_spur_bin = {sine['spur']}")
     print(f"sine_overrange_samples = {sine['flags']}")
+    # Without both end codes the density figures are not printed, so their rows have no value
+    # for this run, which signoff counts as an error; the figures above stand on their own records.
+    if density is None:
+        return
     print(f"inl_max_lsb = {density['inl']:.4f}")
     print(f"inl_absolute_max_lsb = {density['absolute']:.4f}")
     print(f"dnl_max_lsb = {density['dnl']:.4f}")
@@ -351,8 +371,7 @@ def main():
         record = sine_record(model, trim.code)
         sndr, sfdr, spur = spectrum_figures(record["codes"], SINE_BIN)
         ramp, count = density_record(model, trim.code)
-        transitions, counts = code_density_transitions(ramp["codes"], -DENSITY_LIMIT, DENSITY_LIMIT)
-        inl, absolute, dnl = linearity(transitions)
+        density, reason = density_figures(ramp["codes"])
     except (ModelError, TrimError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -361,10 +380,11 @@ def main():
     print(f"CPU seconds: block simulations {blocks - start:.1f} ({parts}), Verilator build {built - blocks:.1f}, "
           f"model runs {finished - built:.1f}", file=sys.stderr)
     print(f"trim_in_range = {in_range}")
+    if density is None:
+        # Not an error line: the run's other figures stand, and the rows of the missing ones get no value.
+        print(f"density record: {reason}, so this run prints no INL, DNL or missing-code figure", file=sys.stderr)
     print_figures(parameters, figures, trim,
-                  {"sndr": sndr, "sfdr": sfdr, "spur": spur, "flags": int(record["flags"].sum())},
-                  {"inl": largest(inl), "absolute": largest(absolute), "dnl": largest(dnl),
-                   "missing": int(np.count_nonzero(counts == 0))})
+                  {"sndr": sndr, "sfdr": sfdr, "spur": spur, "flags": int(record["flags"].sum())}, density)
     print(f"cpu_s = {finished:.1f}")
     return 0
 
