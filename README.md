@@ -16,37 +16,37 @@ The datasheet (`doc/datasheet.rst`) gives the ports, timing, the model and the m
 
 ## Results
 
-The figures come from the `.ci/run` of commit 146a5e2 on a clean clone. The transistor rows simulate the schematics with the extracted refladder (stage 0 on its schematic, see below), and the model rows simulate the real-number model with parameters from block simulations of the same netlists at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open stand in `signoff/pending` with their reasons.
+The figures come from the `.ci/run` of commit 4a9b530 on a clean clone. The transistor rows simulate the schematics with the extracted refladder (stage 0 on its schematic, see below), and the model rows simulate the real-number model with parameters from block simulations of the same netlists at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), slow (ss, 1.71 V, -40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, resistors and capacitors low). Rows marked open stand in `signoff/pending` with their reasons.
 
 | Row | Source | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
 | sine64 largest code error | transistors, decoded by the SystemVerilog decoder | 1 LSB | 1 LSB | 1 LSB | 1 LSB at tt, 2 LSB at every corner | met |
-| sine64 rms error, SNDR | transistors | 0.47 LSB, 36.7 dB | 0.50 LSB, 36.2 dB | 0.45 LSB, 37.0 dB | | |
+| sine64 rms error, SNDR | transistors | 0.25 LSB, 39.3 dB | 0.41 LSB, 37.9 dB | 0.40 LSB, 37.9 dB | | |
 | Power while converting sine64 | transistors | 11.3 mW | 7.6 mW | 16.4 mW | 12 mW at tt | met |
 | Bias start-up error 1 us after a 10 us supply ramp, worse of VBN and VBP, whole core on both lines | transistors | 0.0008 % | 0.012 % | 0.0002 % | 5 % | met |
 | Ladder loop phase margin, worse loop | extracted refladder | 74.0 deg | 72.3 deg | 76.4 deg | 45 deg | met |
-| Stage 0 offset sigma, 30 samples | transistors | 2.20 mV | | | 3 mV | met |
+| Stage 0 offset sigma, 30 samples | transistors | 2.19 mV | | | 3 mV | met |
 | Midscale error after trim, 5 samples a corner | transistors | at most 0.1 LSB | 0 LSB | at most 0.1 LSB | 0.5 LSB | met |
-| Midscale error before trim, 5 samples a corner | transistors | -0.14 to 0.24 LSB | -0.78 to 0.20 LSB | -0.10 to 0.42 LSB | reported | |
-| SNDR at 45.4 MHz, 4096 samples, 5 samples | model | | 37.2 to 37.6 dB | | 32 dB at slow | met |
-| INL by code density after trim, 5 samples a corner | model | 0.64 to 0.77 LSB | 0.64 to 0.83 LSB | 0.68 to 1.04 LSB | 1 LSB | open with mismatch at tt, slow and fast |
-| SFDR at 45.4 MHz (stretch), 5 samples a corner | model | 47.5 to 51.5 dB | 47.3 to 49.7 dB | 43.9 to 48.6 dB | 42 dB | met |
-| Model against transistors on sine64 | model and transistors | 0.43 LSB rms | | | 0.5 LSB | met |
-| Code at 150 MS/s (stretch) | transistors | 1 LSB (SNDR 35.5 dB) | | | 1 LSB | met |
+| Midscale error before trim, 5 samples a corner | transistors | -0.10 to 0.26 LSB | -0.67 to 0.30 LSB | -0.10 to 0.42 LSB | reported | |
+| SNDR at 45.4 MHz, 4096 samples, 5 samples | model | | 37.5 to 38.3 dB | | 32 dB at slow | met |
+| INL by code density after trim, 5 samples a corner | model | 0.56 to 0.84 LSB | 0.51 to 0.97 LSB | 0.69 to 0.82 LSB | 1 LSB | met in the 15 samples, no yield shown |
+| SFDR at 45.4 MHz (stretch), 5 samples a corner | model | 47.8 to 50.3 dB | 47.4 to 49.5 dB | 44.0 to 48.9 dB | 42 dB | met |
+| Model against transistors on sine64 | model and transistors | 0.35 LSB rms | | | 0.5 LSB | met |
+| Code at 150 MS/s (stretch) | transistors | 1 LSB (SNDR 35.8 dB) | | | 1 LSB | met |
 | Decoder against the reference, every 15-bit word and 12,288 model words | SystemVerilog in Icarus | 0 failures of 45,056 | | | 0, at least 8,192 checked | met |
 | Decoder outputs unknown after reset | Icarus | 0 | | | 0 | met |
 | Decoder through the stock flow, sky130hd, 100 MHz, 5 % derate | routed netlist | 0 route violations; slack setup 0.479 ns, hold 0.197 ns at slow; setup 2.791 ns, hold 0.098 ns at fast | | | no violation, no negative slack | met |
 | Over-range at +120 % and -120 % | transistors | 80 and 0, flag raised | same | same | 80 and 0 | met |
-| Residue of the previous sample | transistors | 0.07 LSB | 0.15 LSB | 0.05 LSB | 0.25 LSB (project) | met |
+| Residue of the previous sample | transistors | 0.11 LSB | 0.14 LSB | 0.04 LSB | 0.25 LSB (project) | met |
 | Fold-stage tail headroom over Vdsat, track mode | transistors | 208 mV | 108 mV | 296 mV | 50 mV (project) | met |
-| Comparator inputs until the latches decide | transistors | 3.1 mV | 5.8 mV | 5.3 mV | 10 mV (project) | met |
+| Comparator inputs until the latches decide | transistors | 3.1 mV | 5.9 mV | 6.4 mV | 10 mV (project) | met |
 | Stage 0 in-range crossing shift | transistors | 1.7 mV | 3.4 mV | 4.5 mV | 2.5 mV (project) | open |
-| Gain products over window minima, stages 0 to 3 | transistors | 1.33, 1.36, 1.20, 1.41 | 1.49, 1.52, 1.35, 1.47 | 1.03, 1.10, 0.90, 0.998 | at least 1 (project) | open at fast |
-| Gain products over window maxima, stages 0 to 2 | transistors | 0.90, 1.05, 1.12 | 1.01, 1.16, 1.27 | 0.71, 0.88, 0.84 | at most 1 (project) | open at tt and slow |
+| Gain products over window minima, stages 0 to 3 | transistors | 1.33, 1.35, 1.29, 1.55 | 1.49, 1.52, 1.40, 1.58 | 1.03, 1.10, 0.955, 1.005 | at least 1 (project) | open at fast, stages 0 to 2 |
+| Gain products over window maxima, stages 0 to 2 | transistors | 0.90, 1.02, 1.08 | 1.01, 1.12, 1.22 | 0.71, 0.85, 0.83 | at most 1 (project) | open at tt and slow |
 
 The error before trim is the clocked midscale transition at trim code 16, found by the production trim procedure, so it differs from the track-mode ramp that release 0.2 reported. The planted faults (a crossed fold input in the fold stages, a ring segment ten times too long in stage 0, two digits swapped in the alignment, and a ladder strap reaching a neighbour in the refladder layout) are each caught by the row they aim at.
 
-The INL row is missed with mismatch at tt and slow as well as at fast. The model meets it in its five samples at tt and at slow, but five samples a corner give no yield, and the track-mode transfer of the converter's netlists with mismatch exceeds 1 LSB in 11 of 30 samples at tt (the datasheet, Results). In the model's fast sample 3 (1.04 LSB) the largest error follows the gain products of stages 0 to 2, which stand below their window minimum at fast. The converter still simulates the schematic of stage 0, because the drawn stage 0 does not yet convert: with its extraction, sine64 misses its row at tt and slow (2 and 17 LSB) and at fast as well (`doc/failures.rst`, "Folder common mode pulled down by the follower gates at slow"). Stage 0 drawn alone meets its offset row on its extraction (2.43 mV over 30 samples), with DRC clean and LVS matched. The CI run takes 45 minutes against the 30 minutes that it aims at (`signoff/pending`, ci_time).
+The INL row is met in its 15 model samples (at most 0.97 LSB, slow sample 2), since the ring segments beside the folder nodes were made longer than the middle ones, which took the model's INL without mismatch from 0.44, 0.35 and 0.24 LSB to 0.27, 0.12 and 0.16 LSB at fast, tt and slow (signoff sim of model without mismatch, outside CI; `doc/failures.rst`, "Interpolated crossings pulled toward the folder crossings"). Five samples a corner give no yield, though, and before that change the track-mode transfer of the converter's netlists with mismatch exceeded 1 LSB in 11 of 30 samples at tt (the datasheet, Results); `signoff/pending` keeps this as inl_yield. The converter still simulates the schematic of stage 0, because the drawn stage 0 does not yet convert: with its extraction, sine64 misses its row at tt and slow (2 and 17 LSB) and at fast as well (`doc/failures.rst`, "Folder common mode pulled down by the follower gates at slow"). Stage 0 drawn alone meets its offset row on its extraction (2.52 mV over 30 samples), with DRC clean and LVS matched. The CI run took 35.7 minutes against the 30 minutes that it aims at (`signoff/pending`, ci_time).
 
 ![sine64 at tt](doc/plots/sine64_tt.png)
 
@@ -68,30 +68,30 @@ make crossed  # outside CI: each block's shortest bench at the crossed corners o
 
 ## Bench times
 
-Minutes of each bench in the `.ci/run` of commit 146a5e2, from `scripts/bench_times.py`. A command bench reports the CPU time of its process and children (`cpu_s`, ngspice included). A deck reports ngspice's total analysis time (`rusage time`), which leaves out the 12 s or so of loading the netlist and the SKY130 library and which in this run stayed within about 10 % of the run's wall time, so for decks it is an analysis time and not a measured CPU time. The decoder, reset and flow benches report none (the flow took 2.8 minutes by its own clock). The three configurations run at once, and the planted faults run after all benches, which the table leaves out. The whole `.ci/run` took 45.0 minutes on 8 cores by its start and end times, against its aim of 30 minutes (`signoff/pending`, ci_time). Its user CPU time was not recorded.
+Minutes of each bench in the `.ci/run` of commit 4a9b530, from `scripts/bench_times.py`. A command bench reports the CPU time of its process and children (`cpu_s`, ngspice included). A deck reports ngspice's total analysis time (`rusage time`), which leaves out the 12 s or so of loading the netlist and the SKY130 library and which in this run stayed within about 12 % of the run's wall time, so for decks it is an analysis time and not a measured CPU time. The decoder, reset and flow benches report none (the flow took 2.5 minutes of wall time). The three configurations run at once, and the planted faults run after all benches, which the table leaves out. The whole `.ci/run` took 35.7 minutes on 8 cores by `time`, with 189 minutes of user CPU time, against its aim of 30 minutes (`signoff/pending`, ci_time).
 
 | Configuration | Bench | Runs | Reported minutes in all | Longest run, reported | Wall minutes in all | Longest run, wall |
 |---|---|---|---|---|---|---|
-| docfin | agreement | 1 | 17.7 | 17.7 | 14.6 | 14.6 |
-| docfin | decoder | 1 | not reported |  | 0.3 | 0.3 |
-| docfin | flow | 1 | not reported |  | 3.0 | 3.0 |
-| docfin | ladder_loop | 3 | 0.3 | 0.1 | 0.4 | 0.2 |
-| docfin | midscale_trim | 15 | 42.9 | 4.1 | 43.1 | 4.1 |
-| docfin | mismatch_ladder | 30 | 0.0 | 0.0 | 0.4 | 0.0 |
-| docfin | model | 15 | 44.4 | 3.6 | 49.4 | 4.5 |
-| docfin | overrange | 3 | 12.6 | 4.3 | 12.9 | 4.4 |
+| docfin | agreement | 1 | 11.2 | 11.2 | 9.7 | 9.7 |
+| docfin | decoder | 1 | not reported |  | 0.2 | 0.2 |
+| docfin | flow | 1 | not reported |  | 2.5 | 2.5 |
+| docfin | ladder_loop | 3 | 0.2 | 0.1 | 0.3 | 0.1 |
+| docfin | midscale_trim | 15 | 32.9 | 3.5 | 33.0 | 3.5 |
+| docfin | mismatch_ladder | 30 | 0.0 | 0.0 | 0.2 | 0.0 |
+| docfin | model | 15 | 33.1 | 2.4 | 35.1 | 2.9 |
+| docfin | overrange | 3 | 6.6 | 2.3 | 6.8 | 2.4 |
 | docfin | reset | 1 | not reported |  | 0.0 | 0.0 |
-| docfin | residue | 3 | 14.4 | 4.8 | 14.6 | 4.9 |
-| docfin | sine150 | 1 | 16.1 | 16.1 | 16.2 | 16.2 |
-| docfin | sine64 | 3 | 45.5 | 16.2 | 46.0 | 16.4 |
-| docfin | stage0_crossings | 3 | 1.4 | 0.5 | 1.5 | 0.6 |
-| docfin | stage0_offset | 30 | 14.7 | 1.0 | 16.2 | 1.0 |
-| docfin | stage_gains | 3 | 3.6 | 1.3 | 3.9 | 1.3 |
-| docfin | startup | 3 | 12.5 | 4.4 | 13.6 | 4.7 |
-| docfin | strobe_kick | 3 | 4.0 | 1.5 | 4.2 | 1.5 |
+| docfin | residue | 3 | 7.5 | 2.7 | 7.7 | 2.7 |
+| docfin | sine150 | 1 | 11.9 | 11.9 | 11.9 | 11.9 |
+| docfin | sine64 | 3 | 33.8 | 11.6 | 34.3 | 11.8 |
+| docfin | stage0_crossings | 3 | 1.2 | 0.4 | 1.3 | 0.5 |
+| docfin | stage0_offset | 30 | 11.9 | 1.0 | 13.3 | 1.0 |
+| docfin | stage_gains | 3 | 2.8 | 1.0 | 3.1 | 1.1 |
+| docfin | startup | 3 | 10.7 | 3.8 | 11.9 | 4.4 |
+| docfin | strobe_kick | 3 | 3.5 | 1.2 | 3.7 | 1.2 |
 | stage0 | clock_coupling | 3 | not reported |  | 0.0 | 0.0 |
-| stage0 | stage0_crossings | 3 | 1.8 | 0.8 | 2.0 | 0.8 |
-| stage0 | stage0_offset | 30 | 28.6 | 1.1 | 32.2 | 2.0 |
+| stage0 | stage0_crossings | 3 | 1.5 | 0.7 | 1.7 | 0.8 |
+| stage0 | stage0_offset | 30 | 24.6 | 1.0 | 28.0 | 1.7 |
 | refladder | ladder_loop | 3 | 0.2 | 0.1 | 0.4 | 0.2 |
 
 ## Layout of the repository
