@@ -355,6 +355,12 @@ proc lay::resrow {row names x0 yc dummynet} {
     set count [expr {[llength $names] + 2}]
     lassign [device [lindex $names 0]] nodes model params
     set l [dict get $params l]
+    # one kit string draws every segment at one length, so a segment of another size is refused
+    # here rather than drawn at the wrong one (lay::resunits takes units of their own lengths)
+    foreach name $names {
+        lassign [device $name] nodes2 model2 params2
+        if {$model2 ne $model || [dict get $params2 l] != $l} { error "$name differs from its string" }
+    }
     set w [reswidth $model]
     set def [cell $model w $w l $l nx $count viagl 100 viagr 100]
 

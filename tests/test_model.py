@@ -149,7 +149,6 @@ def test_code_density_refuses_a_ramp_short_of_full_scale():
         model.code_density_transitions(quantize(x, (np.arange(1, 81) - 40.5) * LSB), -0.3, 0.52)
 
 
-
 def test_density_figures_without_an_end_code_give_no_figures():
     # a part whose transitions all sit 3 LSB high puts its last one past the ramp's end, so no code 80
     x = np.linspace(-0.52, 0.52, 81 * 100)
